@@ -1,0 +1,24 @@
+.subckt shifter VAAB VSS INP INN OUTP OUTN PBIAS
+
+* input followers, each pair of units in its own well with the bulk on the output
+* 2 x 4u/4u a side keeps the pair's vt mismatch near 1.1 mV
+xfp1 VSS INP OUTP OUTP sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfp2 VSS INP OUTP OUTP sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfn1 VSS INN OUTN OUTN sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfn2 VSS INN OUTN OUTN sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* current sources, 15 nA a side from PBIAS (5 nA a unit)
+* long and narrow so they sit in moderate inversion and their mismatch reaches the output reduced
+xsp1 OUTP PBIAS VAAB VAAB sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp2 OUTP PBIAS VAAB VAAB sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp3 OUTP PBIAS VAAB VAAB sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn1 OUTN PBIAS VAAB VAAB sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn2 OUTN PBIAS VAAB VAAB sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn3 OUTN PBIAS VAAB VAAB sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire loads
+* the follower wells add about 10 fF each to the outputs
+cwp OUTP VSS 12f
+cwn OUTN VSS 12f
+
+.ends shifter

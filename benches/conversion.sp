@@ -1,0 +1,69 @@
+pitch-lift conversion of sixteen dc inputs, sar_ctrl in d_cosim
+.include ../analog/pitch_lift.spice
+.include sar_ctrl.inc
+
+* supplies, ramped from zero so that no operating point is needed
+vvdd vdd 0 pwl(0 0 20u {vdd})
+vvref vref 0 pwl(0 0 20u {vref})
+
+* clock and enable, 16 khz with 10 ns edges
+vclk clk 0 pulse(0 {vdd} 0 10n 10n 31.24u 62.5u)
+ven en_src 0 pwl(0 0 100u 0 100.01u {vdd})
+ren en_src en 5k
+
+* sixteen inputs, one per conversion, changed after each drdy; 0.9 v is followed by 0.1 v
+vvin vin_src 0 pwl(0 0.4733
++ 1300u 0.4733 1301u 0.9
++ 2300u 0.9 2301u 0.1
++ 3300u 0.1 3301u 0.74
++ 4300u 0.74 4301u 0.26
++ 5300u 0.26 5301u 0.58
++ 6300u 0.58 6301u 0.42
++ 7300u 0.42 7301u 0.8467
++ 8300u 0.8467 8301u 0.1533
++ 9300u 0.1533 9301u 0.6867
++ 10300u 0.6867 10301u 0.3133
++ 11300u 0.3133 11301u 0.6333
++ 12300u 0.6333 12301u 0.3667
++ 13300u 0.3667 13301u 0.7933
++ 14300u 0.7933 14301u 0.2067
++ 15300u 0.2067 15301u 0.5267)
+rvin vin_src vin 1k
+
+xdut vdd 0 vref vin en cmp_clkb smp_clkb hiz b7 b6 b5 b4 b3 b2 b1 b0 cmp pitch_lift
+ccmp_load cmp 0 10f
+
+* more newton iterations at a time point before its step is cut
+.option itl4=100
+
+xlogic cmp en clk cmp_clkb smp_clkb hiz b7 b6 b5 b4 b3 b2 b1 b0 o7 o6 o5 o4 o3 o2 o1 o0 drdy sar_ctrl_logic
+
+.control
+set num_threads=1
+save v(en) v(vin) v(smp_clkb) v(drdy) v(o7) v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0)
++ v(xdut.top) v(xdut.refp) i(vvdd) i(vvref) v(vdd) v(vref)
+tran 1u 16.3m 0 5u uic
+let q_vdd = integ(-i(vvdd))
+let q_vref = integ(-i(vvref))
+let en_v = v(en)
+let vin_v = v(vin)
+let smp_clkb_v = v(smp_clkb)
+let drdy_v = v(drdy)
+let top_v = v(xdut.top)
+let refp_v = v(xdut.refp)
+let vdd_v = v(vdd)
+let vref_v = v(vref)
+let d7 = v(o7)
+let d6 = v(o6)
+let d5 = v(o5)
+let d4 = v(o4)
+let d3 = v(o3)
+let d2 = v(o2)
+let d1 = v(o1)
+let d0 = v(o0)
+linearize en_v vin_v smp_clkb_v drdy_v top_v refp_v vdd_v vref_v q_vdd q_vref d7 d6 d5 d4 d3 d2 d1 d0
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.dat en_v vin_v smp_clkb_v drdy_v top_v refp_v vdd_v vref_v q_vdd q_vref d7 d6 d5 d4 d3 d2 d1 d0
+.endc
+.end

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading alone. Each row keeps a
+failing case that the review showed, how severe it was, the fix, and the test
+or run that covers it now. A row whose cover needs a part that is not built yet
+names that part, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The boosted latch is released on the edge that boosts its rail, so its
+       cross-coupled load decides on its own mismatch within nanoseconds.
+     - high
+     - The core releases the precharge through a current-starved delay in the
+       VAAB domain, after the shifter outputs have settled.
+     - ``decision`` prints both latch outputs at release
+       (``latch_p_release_v``, ``latch_n_release_v``) at every corner, both
+       signs and every common mode; ``offset`` at tt. On the extracted core:
+       waits for the core layout.
+   * - R2
+     - At ss, 0.9 V, 0 C and a common mode of 0.8 V the shifter slew and the
+       latch's common-mode fall add up to about 33 us against 30 us.
+     - high
+     - Shifter and latch currents of 15 nA a side, release after the shifters
+       settle, design target 12 to 15 us.
+     - ``decision`` at ss_0v9_0c, vcm 0.8, prints ``shifter_settle_us``,
+       ``release_us`` and ``delay_us``.
+   * - R3
+     - VAAB of 1.54 V at ss cannot hold the shifter (1.57 V) and the boosted
+       latch (1.64 V) at a common mode of 0.8 V.
+     - medium
+     - Boost factor of 1.9 or more from a 29 pF booster capacitor, droop of at
+       most 3% until the decision.
+     - ``decision`` prints ``vaab_v`` and ``pair_vds_v``; ``booster`` prints
+       the boosted level and droop at every corner.
+   * - R4
+     - Current-source mismatch in the shifters adds a dynamic offset while the
+       latch integrates during the slew.
+     - medium
+     - Release after settling (R1); static offset allocation of 2.2 mV.
+     - ``offset``, 30 samples at tt. The run with only the shifter current
+       sources mismatched is not built yet.
+   * - R5
+     - The first sample after enable is taken with the drivers on.
+     - high
+     - The wake-up wait ends in a cycle 15, so HIZ is high before the first
+       sample.
+     - ``first_code`` at every corner (``conversion``); ``codes_typical``.
+       The logic bench assertion waits for the logic bench.
+   * - R6
+     - VCM cannot restore the plates after enable or after a 0.9 to 0.1 V step.
+     - high
+     - A follower pair that sources and sinks at least 100 nA while sampling.
+     - ``conversion`` prints both plate voltages at the end of the first
+       sampling phase and the lowest and highest plate voltage over all
+       sixteen samples, at every corner.
+   * - R7
+     - A conversion cut by EN falling was still flagged valid.
+     - medium
+     - EN low resets sar_ctrl asynchronously, with a synchronised release.
+     - ``tests/test_sar_ctrl.py`` runs sar_ctrl in Icarus with EN falling in
+       cycles 7, 8 and 9, early and late in each. The whole-circuit run with
+       EN falling during a conversion is not built yet.
+   * - R8
+     - One unit missing from the 128-unit group cannot fail model_agreement.
+     - high
+     - The planted dac fault swaps the drive lines of the 64-unit and
+       128-unit groups.
+     - Waits for the model and the fault.
+   * - R9
+     - A comparator fault planted only in the schematic is not seen once the
+       decision rows simulate the extracted core.
+     - medium
+     - The slip is planted in the schematic and the layout script together.
+     - Waits for the core layout and the fault.
+   * - R10
+     - A single-cycle decision bench shows no output edge in half its cases.
+     - medium
+     - A preset cycle with a large input of the other sign before the
+       measured cycle.
+     - ``decision`` and ``offset`` run the preset cycle; ``decision`` prints
+       ``delay_us`` from the CMP edge and fails without one.
+   * - R11
+     - The CI time budget counted one long run where the rows need about ten.
+     - medium
+     - At most 5 minutes per long run on one thread at the slowest corner.
+     - The time of ``conversion`` at ss_0v9_0c is recorded in the closing
+       note of each landing.
+   * - S1
+     - VDD ramps with EN high, so sar_ctrl is never reset. Its registers
+       start at random, and a random state can raise DRDY with a code that
+       was never converted, or close the sampling switches onto driven
+       bottom plates.
+     - medium
+     - EN must be taken low once after VDD is valid, before DOUT and DRDY are
+       used (Pins in the README). The sampling booster clock is gated by HIZ
+       as well, so no register state closes the sampling switches onto driven
+       plates.
+     - The logic bench that starts from random register values and then
+       applies the EN pulse waits for the logic bench. ``ref_startup`` keeps
+       its supply ramp with EN high.
+   * - S2
+     - At ss, 0.9 V, 0 C an NMOS follower with its gate at most at VDD can
+       source 100 nA only below about 0.2 V, so after a 0.9 to 0.1 V step the
+       plates would recover only to about 0.2 V.
+     - high
+     - The NMOS follower's gate bias runs from the sampling booster's rail
+       (about 1.35 V at ss while sampling), and the PMOS follower is on only
+       while sampling.
+     - ``conversion`` at ss_0v9_0c prints ``plate_min_v``, the lowest plate
+       voltage at the end of any of the sixteen samples, the one after the
+       0.9 to 0.1 V step included.

@@ -1,0 +1,90 @@
+Design failures
+===============
+
+Each note gives a failure met while the first cut was designed, its cause and
+its fix. Figures come from the block's own scratch runs unless a bench is named.
+
+Reference start-up held on at the fast corner
+---------------------------------------------
+
+The first start-up circuit was an inverter on the NMOS gate line VN that
+injected current while VN was low. At ff, 1.1 V, VN sits at only 0.35 V in
+normal operation, so the inverter never turned off and the injector kept
+adding current. The detector that replaced it pulls its output up from VP
+instead of VDD, so it carries under a picoampere once the loop runs.
+
+Reference start-up latched too early on a slow supply ramp
+----------------------------------------------------------
+
+A second version latched a done flag once current first appeared. On a 1 ms
+supply ramp the flag was set while the loop was still at a wrong, low state,
+and the loop then took about 1 ms to reach its current. The start-up now has no
+latch: it injects only while the idle detector sees no loop current.
+
+Boosted sink moved the reference current
+----------------------------------------
+
+The core's bias diode on ISNK_CORE follows the boosted rail, so the sink's
+drain jumps by about 1.2 V every compare cycle. With a plain long-channel sink
+the step coupled into VN and moved ISRC_CORE by about 5%. The sink is now
+cascoded, and ISRC_CORE moves by less than 0.1% under a 16 kHz square wave on
+that drain.
+
+Cascode bias too slow after enable
+----------------------------------
+
+The cascode gate VCAS was held by a 216 fF capacitor fed with about 0.8 nA at
+ss, 0.9 V, 0 C. In a core test with the real reference, the sink carried no
+current 140 us after the supply came up, so the comparator's release delay had
+no bias and the comparator never decided. The capacitor is now 54 fF and the
+bias 2.5 nA, and ``wakeup`` judges the later of ISRC_CORE and ISNK_CORE, which
+settles by 126 us at ss_0v9_0c (``signoff sim ... wakeup``).
+
+Top plate pulled below ground when the drivers turned on
+--------------------------------------------------------
+
+In the first DAC cut each group had its own tri-state driver. When HIZ fell,
+the pull-downs acted before the pull-up of bit 7 held its plate, so the top
+plate followed the falling groups to about -0.5 V. The top-plate switch then
+conducted from VCM and lost up to 29 mV of signal charge at ff, 1.1 V, with VIN
+at VREF. The low rail of the drivers is now switched on late and through a
+current-limited device, and the error is 0.1 mV.
+
+Comparator edges stopped the simulator
+--------------------------------------
+
+The release stage and the set-reset latch switched in well under a nanosecond,
+and ngspice stopped with a timestep too small in 2 of 300 runs, once after the
+set-reset latch had flipped without cause. The snap devices are now 8 um long
+and every logic node of the comparator carries 5 fF, which keeps edges at a few
+nanoseconds. No run of the decision or offset bench has stopped since.
+
+Whole-converter runs without an operating point
+-----------------------------------------------
+
+At ss_0v9_0c and at 0.85 V the operating point of the whole converter failed
+in every stepping method, and the transient that replaced it aborted. The
+conversion and standby benches now ramp both supplies from zero in 20 us and
+start the transient from zero (``uic``), as the circuit powers up.
+
+Looser truncation tolerance broke the conversion run
+----------------------------------------------------
+
+ngspice tightens the truncation tolerance to 1 when XSPICE devices (the bridges
+and sar_ctrl) are present. Raising it back to 3 or 7 would have cut the
+conversion run to about a third, but every such run at ss_0v9_0c stopped with a
+timestep too small during a comparator decision, with maximum steps from 0.3 to
+5 us. The conversion bench keeps the tolerance of 1, and a whole run at
+ss_0v9_0c then takes about 5.7 minutes on one thread.
+
+Booster bench stopped on a sharp clock edge
+-------------------------------------------
+
+With a 5 ns edge on CMP_CLKB behind 5 kOhm, the booster bench stopped with a
+timestep too small exactly at the start of the fourth boost at tt and ff, with
+the reference's cascode node named as the trouble. The operating state just
+before the edge was normal, and the conversion bench, whose bridges give
+0.3 ns edges, passes the same events. The booster bench now uses 20 ns edges,
+which a cell driving the booster's input gates through its own resistance
+also gives, and runs at every corner. The cause inside the simulator was not
+found.

@@ -1,0 +1,24 @@
+// vlnggen reorders separate ports, so d_cosim sees one input and one output vector
+module sar_ctrl_cosim (
+    input  logic [2:0]  in_bits,
+    output logic [19:0] out_bits
+);
+
+  logic       cmp_clkb, smp_clkb, hiz, drdy;
+  logic [7:0] code, dout;
+
+  sar_ctrl u_sar_ctrl (
+      .clk     (in_bits[0]),
+      .en      (in_bits[1]),
+      .cmp     (in_bits[2]),
+      .cmp_clkb(cmp_clkb),
+      .smp_clkb(smp_clkb),
+      .hiz     (hiz),
+      .code    (code),
+      .dout    (dout),
+      .drdy    (drdy)
+  );
+
+  assign out_bits = {cmp_clkb, smp_clkb, hiz, code, dout, drdy};
+
+endmodule

@@ -1,0 +1,98 @@
+# pitch-lift
+
+pitch-lift is an 8-bit, 1 kS/s successive-approximation ADC macro for an implantable sensing chip on IHP SG13G2.
+It runs from a 1.0 V cell (0.9 to 1.1 V, 0 to 70 C) and is built from sg13_hv thick-oxide devices for their low
+leakage. Their threshold is close to the supply, so the comparator and the sampling switches run from rails that
+are boosted to about twice the supply once in every clock cycle that needs them, after the supply boosted
+comparator (SBC) paper, Sections 2 and 3.
+
+```
+            VDD  VREF                                      CLK  EN
+             |    |                                         |    |
+  VIN ---> +-------------------+  TOP, REFP  +-----------+  CMP  +----------+ ---> DOUT[7:0]
+           | dac               |------------>| core      |------>| sar_ctrl | ---> DRDY
+           | cap_cmim array,   |             | booster,  |       | (RTL)    |
+           | sampling booster, |<-- SMP_CLKB | shifters, |<------|          |
+           | VCM followers     |<-- HIZ, B7..B0 latches  | CMP_CLKB          |
+           +-------------------+             +-----------+       +----------+
+                     ^ bias currents ^
+                     +--- reference --+ (beta multiplier, start-up, EN power-down)
+```
+
+The input is sampled on the bottom plates of a binary array of 256 unit capacitors while the top plate and a
+reference plate of equal size sit at VCM. sar_ctrl then searches the code from bit 7 to bit 0, one comparison per
+clock, and loads DOUT with a one-clock DRDY pulse 10 clocks after the sample. One conversion takes 16 clocks of the
+16 kHz clock.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 0.9 to 1.1 V cell, ground and substrate |
+| VREF | supply | ratiometric DAC reference, equal to VDD |
+| VIN | input | converter input, 0 to VREF |
+| CLK | input | 16 kHz clock |
+| EN | input | enable; low powers the analog part down and resets sar_ctrl |
+| DOUT[7:0] | output | last code, valid while DRDY is high and held until the next |
+| DRDY | output | high for one clock when DOUT is loaded |
+
+EN must be taken low once after VDD is valid, before DOUT and DRDY are used. sar_ctrl has no power-on reset of its
+own, so after a supply ramp with EN high its registers start in a random state. The first code is loaded 19 clocks
+after EN rises (at most 1.25 ms with the worst clock alignment).
+
+## Results
+
+Figures of the transistor-level schematic; no block is drawn yet, so the rows that name the extracted core are
+still judged on the schematic. The table is `spec/table.md` of `signoff run signoff/pitch_lift.toml` on this
+revision's sources (2026-12-25, before the booster goals were added). Rows that are not measured stand in
+`signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors | at most 1 | 0 | LSB | tt_1v0_27c | 0 | 0 | met on the schematic |
+| Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors with the extracted core | at most 2 | 0 | LSB | tt_1v0_27c | 0 | 0 | met on the schematic |
+| Code reversals over the sixteen rising inputs, transistors with the extracted core | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met on the schematic |
+| First valid code after enable rises, transistors | at most 1.5 | 1.118 | ms | tt_1v0_27c | 1.118 | 1.118 | met on the schematic |
+| Average power from VDD and VREF at 1 kS/s, logic excluded, transistors | at most 300 | 138.97 | nW | tt_1v0_27c | 138.97 | 138.97 | met on the schematic |
+| Code error at a 0.85 V supply and reference, transistors | at most 1 | 1 | LSB | tt_1v0_27c vdd=0.85 vref=0.85 | 1 | 1 | met on the schematic (stretch) |
+| Reference current within 5% of its final value after enable rises, transistors | at most 300 | 126 | us | ss_0v9_0c | 26.118 | 126 | met on the schematic |
+| Reference current error 300 us after a 1 ms supply ramp with enable high, transistors | at most 5 | 3.2957e-05 | % | tt_1v0_27c | 1.1539e-06 | 3.2957e-05 | met on the schematic |
+| Analog current from VDD and VREF with enable low, transistors | at most 5 | 0.23034 | nA | ff_1v1_70c | 0.0014942 | 0.23034 | met on the schematic |
+| Wrong decisions on a 2 mV input, common mode 0.2 to 0.8 V, extracted core | at most 0 | 0 |  | tt_1v0_27c vcm=0.2 vid=-0.002 | 0 | 0 | met on the schematic |
+| Decision time on a 2 mV input from the clock edge, common mode 0.2 to 0.8 V, extracted core | at most 30 | 14.195 | us | ff_1v1_70c vcm=0.2 vid=0.002 | 10.249 | 14.195 | met on the schematic |
+| Input offset sigma, untrimmed, typical mismatch, extracted core | at most 3 | 1.9493 | mV | tt_1v0_27c vcm=0.5, sigma of 30 samples | 1.9493 | 1.9493 | met on the schematic |
+| Largest code difference between the model and the transistors, sixteen DC inputs | at most 1 |  | LSB |  |  |  | not measured |
+| SNDR of the model for a slow full-scale sine | at least 46 |  | dB |  |  |  | not measured (stretch) |
+| Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs still unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
+| Routing and antenna violations of the logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| analog/ | one SPICE subcircuit a block: reference, booster, shifter, comparator, core, dac, and the top level pitch_lift |
+| rtl/ | sar_ctrl in SystemVerilog |
+| tb/ | the d_cosim wrapper of sar_ctrl and the enable test |
+| benches/ | ngspice decks of the sign-off benches |
+| measure/ | measurements of the benches (Python with NumPy) |
+| tests/ | pytest cases; synthetic inputs in tests/cases/ with their generator |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| doc/ | design review table and design failure notes |
+
+## Tools
+
+The sign-off is `signoff`, a tool this project needs and does not contain. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The checks also need ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Python 3 with NumPy and
+pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+A typical conversion (sixteen inputs at tt, 1.0 V, 27 C, about 6 minutes on one thread):
+
+    make conversion
+
+The tests (pytest, then the whole sign-off; about 10 minutes on 8 cores):
+
+    make check
