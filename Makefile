@@ -8,7 +8,7 @@ COSIM_LIB := $(COSIM_DIR)/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv
 COSIM_WRAPPER := tb/sar_ctrl_cosim.sv
 
-.PHONY: all cosim logic-enable test check conversion signoff clean
+.PHONY: all cosim logic-enable logic-random-start test check conversion signoff clean
 
 all: cosim
 
@@ -29,6 +29,14 @@ build/logic/enable.log: $(RTL) tb/sar_ctrl_enable_tb.sv
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/logic/enable.vvp $(RTL) tb/sar_ctrl_enable_tb.sv
 	vvp -n build/logic/enable.vvp > $@
+	cat $@
+
+logic-random-start: build/logic/random_start.log
+
+build/logic/random_start.log: $(RTL) tb/sar_ctrl_random_start_tb.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/random_start.vvp $(RTL) tb/sar_ctrl_random_start_tb.sv
+	vvp -n build/logic/random_start.vvp > $@
 	cat $@
 
 test: cosim

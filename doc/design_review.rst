@@ -93,7 +93,9 @@ names that part, and the part stands in ``signoff/pending``.
      - medium
      - At most 5 minutes per long run on one thread at the slowest corner.
      - The time of ``conversion`` at ss_0v9_0c is recorded in the closing
-       note of each landing.
+       note of each landing: 3 minutes 57 seconds on one thread on
+       2026-12-25 (see the note on the truncation tolerance in the design
+       failures).
    * - S1
      - VDD ramps with EN high, so sar_ctrl is never reset. Its registers
        start at random, and a random state can raise DRDY with a code that
@@ -104,9 +106,14 @@ names that part, and the part stands in ``signoff/pending``.
        used (Pins in the README). The sampling booster clock is gated by HIZ
        as well, so no register state closes the sampling switches onto driven
        plates.
-     - The logic bench that starts from random register values and then
-       applies the EN pulse waits for the logic bench. ``ref_startup`` keeps
-       its supply ramp with EN high.
+     - ``tests/test_sar_ctrl.py`` runs sar_ctrl in Icarus through 200
+       trials (fixed seed) that load every register with random values, run
+       with EN high, then apply one EN pulse: DRDY must first rise on the
+       18th falling clock edge after EN rises, with the code that the
+       comparator stand-in decided, and the sampling clock must never fall
+       with HIZ low. The logic bench around the model, which is to start the
+       same way, is not built yet. ``ref_startup`` keeps its supply ramp with
+       EN high.
    * - S2
      - At ss, 0.9 V, 0 C an NMOS follower with its gate at most at VDD can
        source 100 nA only below about 0.2 V, so after a 0.9 to 0.1 V step the

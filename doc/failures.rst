@@ -74,8 +74,11 @@ ngspice tightens the truncation tolerance to 1 when XSPICE devices (the bridges
 and sar_ctrl) are present. Raising it back to 3 or 7 would have cut the
 conversion run to about a third, but every such run at ss_0v9_0c stopped with a
 timestep too small during a comparator decision, with maximum steps from 0.3 to
-5 us. The conversion bench keeps the tolerance of 1, and a whole run at
-ss_0v9_0c then takes about 5.7 minutes on one thread.
+5 us. The conversion bench keeps the tolerance of 1. A whole run at ss_0v9_0c then
+takes 3 minutes 57 seconds on one thread (``signoff sim ... conversion
+--corner ss_0v9_0c`` on 2026-12-25, beside its 0.85 V run on an otherwise
+idle machine; 462 CPU seconds for both), and 5.7 to 7 minutes while the whole
+sign-off runs eight simulations at once.
 
 Booster bench stopped on a sharp clock edge
 -------------------------------------------

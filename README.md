@@ -37,8 +37,8 @@ clock, and loads DOUT with a one-clock DRDY pulse 10 clocks after the sample. On
 | DRDY | output | high for one clock when DOUT is loaded |
 
 EN must be taken low once after VDD is valid, before DOUT and DRDY are used. sar_ctrl has no power-on reset of its
-own, so after a supply ramp with EN high its registers start in a random state. The first code is loaded 19 clocks
-after EN rises (at most 1.25 ms with the worst clock alignment).
+own, so after a supply ramp with EN high its registers start in a random state. The first code is loaded on the
+18th falling clock edge after EN rises (17 to 18 clocks, at most 1.125 ms at 16 kHz).
 
 ## Results
 
@@ -75,7 +75,7 @@ revision's sources (2026-12-25, before the booster goals were added). Rows that 
 |---|---|
 | analog/ | one SPICE subcircuit a block: reference, booster, shifter, comparator, core, dac, and the top level pitch_lift |
 | rtl/ | sar_ctrl in SystemVerilog |
-| tb/ | the d_cosim wrapper of sar_ctrl and the enable test |
+| tb/ | the d_cosim wrapper of sar_ctrl, the enable test and the random-start test (Icarus) |
 | benches/ | ngspice decks of the sign-off benches |
 | measure/ | measurements of the benches (Python with NumPy) |
 | tests/ | pytest cases; synthetic inputs in tests/cases/ with their generator |
@@ -89,7 +89,7 @@ The sign-off is `signoff`, a tool this project needs and does not contain. Only 
 The checks also need ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Python 3 with NumPy and
 pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-A typical conversion (sixteen inputs at tt, 1.0 V, 27 C, about 6 minutes on one thread):
+A typical conversion (sixteen inputs at tt, 1.0 V, 27 C, about 4 minutes on one thread):
 
     make conversion
 
