@@ -40,7 +40,11 @@ names that part, and the part stands in ``signoff/pending``.
      - Boost factor of 1.9 or more from a 29 pF booster capacitor, droop of at
        most 3% until the decision.
      - ``decision`` prints ``vaab_v`` and ``pair_vds_v``; ``booster`` prints
-       the boosted level and droop at every corner.
+       the boosted level and droop at every corner, and the project's rows
+       ``vaab_decision`` (at least 1.7 V) and ``vaab_peak`` (at most 2.2 V)
+       judge it. In the clean-clone run of 2026-12-25 the droop until the
+       decision was 1.6% at ss_0v9_0c but 4.1% at ff_1v1_70c, above the 3%
+       budget, where the rail still stood at 2.10 V.
    * - R4
      - Current-source mismatch in the shifters adds a dynamic offset while the
        latch integrates during the slew.

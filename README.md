@@ -43,9 +43,9 @@ own, so after a supply ramp with EN high its registers start in a random state. 
 ## Results
 
 Figures of the transistor-level schematic; no block is drawn yet, so the rows that name the extracted core are
-still judged on the schematic. The table is `spec/table.md` of `signoff run signoff/pitch_lift.toml` on this
-revision's sources (2026-12-25, before the booster goals were added). Rows that are not measured stand in
-`signoff/pending`.
+still judged on the schematic. The table is `spec/table.md` of the `signoff run signoff/pitch_lift.toml` that
+`.ci/run` made on a clean clone of commit fe889a4 (2026-12-25, verdict SIGNOFF OPEN). The last two rows are the
+project's own budgets for the boosted rail. Rows that are not measured stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ revision's sources (2026-12-25, before the booster goals were added). Rows that 
 | First valid code after enable rises, transistors | at most 1.5 | 1.118 | ms | tt_1v0_27c | 1.118 | 1.118 | met on the schematic |
 | Average power from VDD and VREF at 1 kS/s, logic excluded, transistors | at most 300 | 138.97 | nW | tt_1v0_27c | 138.97 | 138.97 | met on the schematic |
 | Code error at a 0.85 V supply and reference, transistors | at most 1 | 1 | LSB | tt_1v0_27c vdd=0.85 vref=0.85 | 1 | 1 | met on the schematic (stretch) |
-| Reference current within 5% of its final value after enable rises, transistors | at most 300 | 126 | us | ss_0v9_0c | 26.118 | 126 | met on the schematic |
+| Reference current within 5% of its final value after enable rises, transistors | at most 300 | 126.01 | us | ss_0v9_0c | 27.294 | 126.01 | met on the schematic |
 | Reference current error 300 us after a 1 ms supply ramp with enable high, transistors | at most 5 | 3.2957e-05 | % | tt_1v0_27c | 1.1539e-06 | 3.2957e-05 | met on the schematic |
 | Analog current from VDD and VREF with enable low, transistors | at most 5 | 0.23034 | nA | ff_1v1_70c | 0.0014942 | 0.23034 | met on the schematic |
 | Wrong decisions on a 2 mV input, common mode 0.2 to 0.8 V, extracted core | at most 0 | 0 |  | tt_1v0_27c vcm=0.2 vid=-0.002 | 0 | 0 | met on the schematic |
@@ -68,6 +68,8 @@ revision's sources (2026-12-25, before the booster goals were added). Rows that 
 | Routing and antenna violations of the logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Boosted rail at the decision, 15 us after each boost, lowest of eight boosts, transistors (project budget) | at least 1.7 | 1.7642 | V | ss_0v9_0c | 1.7642 | 2.1 | met on the schematic |
+| Highest boosted rail over eight boosts, transistors (project reliability budget) | at most 2.2 | 2.1888 | V | ff_1v1_70c | 1.7934 | 2.1888 | met on the schematic |
 
 ## Repository
 
@@ -93,6 +95,6 @@ A typical conversion (sixteen inputs at tt, 1.0 V, 27 C, about 4 minutes on one 
 
     make conversion
 
-The tests (pytest, then the whole sign-off; about 10 minutes on 8 cores):
+The tests (pytest, then the whole sign-off; about 5 minutes on 8 cores):
 
     make check
