@@ -23,20 +23,14 @@ $(COSIM_LIB): $(RTL) $(COSIM_WRAPPER)
 	test -f $(COSIM_DIR)/.so || { tail -40 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
+# Icarus runs of sar_ctrl alone: tb/sar_ctrl_NAME_tb.sv gives build/logic/NAME.log
 logic-enable: build/logic/enable.log
-
-build/logic/enable.log: $(RTL) tb/sar_ctrl_enable_tb.sv
-	mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/enable.vvp $(RTL) tb/sar_ctrl_enable_tb.sv
-	vvp -n build/logic/enable.vvp > $@
-	cat $@
-
 logic-random-start: build/logic/random_start.log
 
-build/logic/random_start.log: $(RTL) tb/sar_ctrl_random_start_tb.sv
+build/logic/%.log: $(RTL) tb/sar_ctrl_%_tb.sv
 	mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/random_start.vvp $(RTL) tb/sar_ctrl_random_start_tb.sv
-	vvp -n build/logic/random_start.vvp > $@
+	iverilog -g2012 -Wall -o build/logic/$*.vvp $(RTL) tb/sar_ctrl_$*_tb.sv
+	vvp -n build/logic/$*.vvp > $@
 	cat $@
 
 test: cosim

@@ -24,7 +24,6 @@ module sar_ctrl_random_start_tb;
   logic [7:0] want;
   int         errors = 0;
   int         clocks_since_en = 0;
-  int         drdy_rises = 0;
   int         early_drdy = 0;
   int         seed = SEED;
 
@@ -43,12 +42,10 @@ module sar_ctrl_random_start_tb;
 
   always @(negedge clk) clocks_since_en++;
 
-  always @(posedge drdy) begin
-    drdy_rises++;
+  always @(posedge drdy)
     if (en && clocks_since_en < FIRST_DRDY_CLOCKS) early_drdy++;
-  end
 
-  // sampling must never drive the plates while the drivers hold them
+  // the sampling switches must never close while the drivers hold the plates
   always @(negedge smp_clkb) begin
     if (hiz !== 1'b1) begin
       $display("FAIL sampling clock low with hiz=%b", hiz);
@@ -89,7 +86,6 @@ module sar_ctrl_random_start_tb;
       #(2.0 * HALF_PERIOD_NS - 1.0);
       en = 1'b1;
       clocks_since_en = 0;
-      drdy_rises = 0;
       early_drdy = 0;
 
       wait (drdy === 1'b1 || clocks_since_en > FIRST_DRDY_CLOCKS + 2);
