@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/pitch_lift.toml
+CONFIGS := signoff/core.toml signoff/pitch_lift.toml
 CORNER ?= tt_1v0_27c
 
 COSIM_DIR := build/cosim
@@ -8,7 +9,12 @@ COSIM_LIB := $(COSIM_DIR)/sar_ctrl_cosim.so
 RTL := rtl/sar_ctrl.sv
 COSIM_WRAPPER := tb/sar_ctrl_cosim.sv
 
-.PHONY: all cosim logic-enable logic-random-start test check conversion signoff clean
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/core.gds
+
+.PHONY: all cosim layout layout-png rules logic-enable logic-random-start test check conversion \
+	conversion-shifted crossings offset-shifter-sources signoff clean
 
 all: cosim
 
@@ -23,6 +29,23 @@ $(COSIM_LIB): $(RTL) $(COSIM_WRAPPER)
 	test -f $(COSIM_DIR)/.so || { tail -40 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
+layout: $(CORE_GDS)
+
+# Magic goes on past a Tcl error and exits 0, so the GDS it writes last is the proof of a good run
+$(CORE_GDS): layout/core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -f $@ || { tail -40 build/layout/magic.log; exit 1; }
+
+rules: $(CORE_GDS)
+	$(PYTHON) layout/rules.py $(CORE_GDS)
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: $(CORE_GDS) layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $(CORE_GDS) $@
+
 # Icarus runs of sar_ctrl alone: tb/sar_ctrl_NAME_tb.sv gives build/logic/NAME.log
 logic-enable: build/logic/enable.log
 logic-random-start: build/logic/random_start.log
@@ -36,16 +59,34 @@ build/logic/%.log: $(RTL) tb/sar_ctrl_%_tb.sv
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-conversion: cosim
+conversion: cosim layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
 
-signoff: cosim
-	signoff run $(CONFIG)
+# the conversion deck at the slow corner with its inputs moved by a third, a half and two thirds of an lsb
+conversion-shifted: cosim layout
+	signoff sim $(CONFIG) conversion --corner ss_0v9_0c --at shift_lsb=0,0.333,0.5,0.667
+
+# each block's shortest bench at the crossings the sign-off corners leave out, recorded in doc/crossings.rst
+crossings: cosim layout
+	signoff run benches/crossings.toml --only spec
+	$(PYTHON) doc/crossings_table.py benches/crossings.toml build/signoff/crossings/spec/values.csv \
+		--run "signoff run benches/crossings.toml --only spec, $$(date -u +%F), commit $$(git rev-parse --short HEAD)" \
+		> doc/crossings.rst
+
+# offset with mismatch on the shifter's current sources alone
+offset-shifter-sources: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) benches/shifter_sources.py
+	signoff sim benches/shifter_sources.toml offset --corner tt_1v0_27c
+
+signoff: cosim layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the project's test command: measurement and logic tests, then the whole sign-off
-check: cosim
+check: cosim layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	$(PYTHON) layout/rules.py $(CORE_GDS)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec

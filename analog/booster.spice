@@ -1,5 +1,5 @@
-* tile is the side of each of the four boosting tiles: 70 um (29 pF) for the comparator, 20 um for sampling
-.subckt booster VDD VSS CLKB VAAB VRST tile=70u
+* tile is the side of each of the four boosting tiles: 70 um (29 pF) for the comparator, 24 um for sampling
+.subckt booster VDD VSS CLKB VAAB VRST BOT tile=70u
 
 * bottom-plate driver
 * slow enough (0.3 to 1 us into the tiles) that VRST is up before the plate lifts VAAB
@@ -21,10 +21,5 @@ xc2 VAAB BOT cap_cmim w={tile} l={tile}
 xc3 VAAB BOT cap_cmim w={tile} l={tile}
 xc4 VAAB BOT cap_cmim w={tile} l={tile}
 
-* estimated wire loads
-* bottom plate to substrate, about 0.02 fF/um2 under the tiles
-cbot BOT VSS {4*tile*tile*2e-5}
-cvaab VAAB VSS 20f
-cvrst VRST VSS 5f
 
 .ends booster

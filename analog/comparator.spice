@@ -69,20 +69,19 @@ xon1 CMPB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd
 xop2 CMP CMPB VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xon2 CMP CMPB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire loads
-* the logic nodes carry a little more than their wiring, so that no edge is much faster
-* than a few nanoseconds, because sharper ones made ngspice stop with a timestep too small
-clp LATCHP VSS 4f
-cln LATCHN VSS 4f
-ctail TAIL VSS 3f
-carm ARM VSS 3f
-cdp DECP VSS 5f
-cdn DECN VSS 5f
-cset SET VSS 5f
-creset RESET VSS 5f
-chold HOLD VSS 5f
-choldb HOLDB VSS 5f
-ccmpb CMPB VSS 5f
-ccmp CMP VSS 5f
+* edge loads
+* gate loads keep each logic edge at a few nanoseconds, because sharper ones made ngspice
+* stop with a timestep too small during the decision
+xllatchp VSS LATCHP VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xllatchn VSS LATCHN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlarm VSS ARM VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xldecp VSS DECP VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xldecn VSS DECN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlset VSS SET VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlreset VSS RESET VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlhold VSS HOLD VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlholdb VSS HOLDB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlcmpb VSS CMPB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlcmp VSS CMP VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends comparator

@@ -4,7 +4,7 @@
 
 .subckt core VDD VSS CMP_CLKB INP INN CMP ISRC_CORE ISNK_CORE
 
-xbooster VDD VSS CMP_CLKB VAAB VRST booster tile=70u
+xbooster VDD VSS CMP_CLKB VAAB VRST BOOT booster tile=70u
 
 * nmos bias, 5 nA a unit
 xnb1 ISRC_CORE ISRC_CORE VSS VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -28,24 +28,18 @@ xcr RAMP VSS cap_cmim w=3.7u l=3.7u
 
 * starved first stage, then snap
 * the first stage draws at most one 5 nA unit while RAMP crosses its threshold, and RELEASE
-* bypasses that unit as it rises, so the precharge turns off in about 0.2 us. The feedback
-* devices are kept long because a snap of a few nanoseconds made ngspice flip the set-reset latch.
+* bypasses that unit as it rises, so the precharge turns off within a microsecond. The
+* feedback devices are long because a faster snap stalls ngspice: it cuts the step until
+* the 29 pF booster capacitor swamps the solution and Newton can no longer converge.
 xi1p RAMPB RAMP VAAB VAAB sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi1n RAMPB RAMP I1S VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi1s I1S ISRC_CORE VSS VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xi1f I1S RELEASE VSS VSS sg13_hv_nmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xi1f I1S RELEASE VSS VSS sg13_hv_nmos w=0.3u l=16u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2p RELEASE RAMPB VAAB VAAB sg13_hv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi2n RELEASE RAMPB VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* estimated wire loads
-* cap_cmim bottom plates at 0.02 fF/um2, the one under xch sits on VAAB
-cshifp SHIFTP VSS 3f
-cshifn SHIFTN VSS 3f
-cisnk ISNK_CORE VSS 5f
-cisrc ISRC_CORE VSS 5f
-cramp RAMP VSS 2f
-crampb RAMPB VSS 2f
-crelease RELEASE VSS 4f
-ci1s I1S VSS 1f
+* edge loads
+xlrampb VSS RAMPB VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlrelease VSS RELEASE VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends core

@@ -71,7 +71,7 @@ cbit bit_b VSS 1f
 * sampling booster
 * VRSTS is about 2 VDD while SMP_CLKB is low, 0 otherwise
 * tiles of 24 um (3.5 pF) keep the droop from the bias branch under 0.1 V over the phase
-xboost VDD VSS SMP_CLKB VAABS VRSTS booster tile=24u
+xboost VDD VSS SMP_CLKB VAABS VRSTS BOOTS booster tile=24u
 
 * pmos partner gate
 * taken from VRSTS rather than SMP_CLKB, so the bottom plates open only after the top plate
@@ -87,7 +87,6 @@ xmrh rail_high HIZ VREF VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.7u p
 xmrl rail_low hiz_b VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * capacitor arrays, 256 units on each plate
-* swapping drive7 and drive6 on the xarray line swaps the two largest groups
 xarray TOP drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0 drive_term VSS array
 xrefa REFP VSS VSS group64
 xrefb REFP VSS VSS group64
@@ -95,7 +94,6 @@ xrefc REFP VSS VSS group64
 xrefd REFP VSS VSS group64
 
 * group drivers and sampling switches
-* the two largest groups get equal devices, so swapping their lines changes only the weights
 xs7 VDD VSS VIN B7 rail_high rail_low VRSTS sample_b drive7 slice wp=0.6u ws=1u
 xs6 VDD VSS VIN B6 rail_high rail_low VRSTS sample_b drive6 slice wp=0.6u ws=1u
 xs5 VDD VSS VIN B5 rail_high rail_low VRSTS sample_b drive5 slice
@@ -134,12 +132,15 @@ xmpfa VSS sample_b vcm vcm sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.7u pd=4
 xmpfb VSS sample_b vcm vcm sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 
 * estimated wire loads
+* the sampling booster's own loads, bottom plate to substrate at 0.02 fF/um2 under its tiles
+cboots BOOTS VSS 46f
+cvaabs VAABS VSS 20f
 ctop TOP VSS 20f
 crefp REFP VSS 20f
 cvcm vcm VSS 5f
 cbias bias_n VSS 2f
 crep replica VSS 2f
-cvrsts VRSTS VSS 10f
+cvrsts VRSTS VSS 15f
 csample sample_b VSS 8f
 chiz hiz_b VSS 5f
 crailh rail_high VSS 10f

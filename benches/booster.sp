@@ -2,14 +2,15 @@ pitch-lift comparator booster, eight boosted phases of a conversion
 .include ../analog/reference.spice
 .include ../analog/core.spice
 
-vvdd vdd 0 {vdd}
-ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
+* supply ramped from zero, so no operating point is needed
+vvdd vdd 0 pwl(0 0 20u {vdd})
+ven en_src 0 pwl(0 0 30u 0 30.01u {vdd})
 ren en_src en 5k
 xreference vdd 0 en isrc_core isnk_core isrc_dac isnk_dac reference
 
 * the dac's share of the reference, as its diodes load it
-xdac_n isrc_dac isrc_dac 0 0 sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdac_p isnk_dac isnk_dac vdd vdd sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdac_src isrc_dac isrc_dac 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xdac_snk isnk_dac isnk_dac vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
 * plates at 0.5 v, 10 mV apart, behind the dac's capacitance
 vinp inp_src 0 0.51
@@ -29,7 +30,7 @@ ccmp cmp 0 5f
 .control
 set num_threads=1
 save v(xcore.vaab) v(clkb) v(vdd)
-tran 0.1u 1000u
+tran 0.1u 1000u 0 0.1u uic
 let vaab_v = v(xcore.vaab)
 let clkb_v = v(clkb)
 let vdd_v = v(vdd)

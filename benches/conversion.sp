@@ -12,22 +12,25 @@ ven en_src 0 pwl(0 0 100u 0 100.01u {vdd})
 ren en_src en 5k
 
 * sixteen inputs, one per conversion, changed after each drdy; 0.9 v is followed by 0.1 v
-vvin vin_src 0 pwl(0 0.4733
-+ 1300u 0.4733 1301u 0.9
-+ 2300u 0.9 2301u 0.1
-+ 3300u 0.1 3301u 0.74
-+ 4300u 0.74 4301u 0.26
-+ 5300u 0.26 5301u 0.58
-+ 6300u 0.58 6301u 0.42
-+ 7300u 0.42 7301u 0.8467
-+ 8300u 0.8467 8301u 0.1533
-+ 9300u 0.1533 9301u 0.6867
-+ 10300u 0.6867 10301u 0.3133
-+ 11300u 0.3133 11301u 0.6333
-+ 12300u 0.6333 12301u 0.3667
-+ 13300u 0.3667 13301u 0.7933
-+ 14300u 0.7933 14301u 0.2067
-+ 15300u 0.2067 15301u 0.5267)
+* shift_lsb moves every input by a share of an lsb, to try other decision margins
+.param shift_lsb=0
+.param shift={shift_lsb*vref/256}
+vvin vin_src 0 pwl(0 {0.4733+shift}
++ 1300u {0.4733+shift} 1301u {0.9+shift}
++ 2300u {0.9+shift} 2301u {0.1+shift}
++ 3300u {0.1+shift} 3301u {0.74+shift}
++ 4300u {0.74+shift} 4301u {0.26+shift}
++ 5300u {0.26+shift} 5301u {0.58+shift}
++ 6300u {0.58+shift} 6301u {0.42+shift}
++ 7300u {0.42+shift} 7301u {0.8467+shift}
++ 8300u {0.8467+shift} 8301u {0.1533+shift}
++ 9300u {0.1533+shift} 9301u {0.6867+shift}
++ 10300u {0.6867+shift} 10301u {0.3133+shift}
++ 11300u {0.3133+shift} 11301u {0.6333+shift}
++ 12300u {0.6333+shift} 12301u {0.3667+shift}
++ 13300u {0.3667+shift} 13301u {0.7933+shift}
++ 14300u {0.7933+shift} 14301u {0.2067+shift}
++ 15300u {0.2067+shift} 15301u {0.5267+shift})
 rvin vin_src vin 1k
 
 xdut vdd 0 vref vin en cmp_clkb smp_clkb hiz b7 b6 b5 b4 b3 b2 b1 b0 cmp pitch_lift

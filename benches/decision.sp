@@ -1,17 +1,21 @@
 core decision on a small input after a preset cycle of the other sign
+.include ../analog/reference.spice
 .include ../analog/core.spice
 
 .param vcm=0.5 vid=0.002
 .param vpre={vid >= 0 ? -0.05 : 0.05}
-.param tpre=10u tmeas=72.5u thalf=31.25u tedge=5n
-.csparam vdd_c={vdd} vid_c={vid}
+.param tpre=250u tmeas=312.5u thalf=31.25u tedge=5n
+.csparam vdd_c={vdd} vid_c={vid} tmeas_c={tmeas}
 
-vdd VDD 0 {vdd}
+* supply ramped from zero with the reference enabled, so no operating point is needed
+* the reference settles within 130 us at the slow corner, well before the preset cycle
+vdd VDD 0 pwl(0 0 20u {vdd})
 xdut VDD 0 CMP_CLKB INP INN CMP ISRC_CORE ISNK_CORE core
+xreference VDD 0 VDD ISRC_CORE ISNK_CORE ISRC_DAC ISNK_DAC reference
 
-* bias as the reference delivers it
-isrc VDD ISRC_CORE 10n
-isnk ISNK_CORE 0 10n
+* the dac's share of the reference, as its diodes load it
+xdac_src ISRC_DAC ISRC_DAC 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xdac_snk ISNK_DAC ISNK_DAC VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
 * clock from a logic cell
 vclk CLKS 0 pwl(0 {vdd} {tpre} {vdd} {tpre+tedge} 0 {tpre+thalf} 0 {tpre+thalf+tedge} {vdd}
@@ -31,12 +35,14 @@ ccmp CMP 0 10f
 set num_threads=1
 save v(CMP) v(CMP_CLKB) v(xdut.VAAB) v(xdut.RELEASE) v(xdut.SHIFTP) v(xdut.SHIFTN)
 + v(xdut.xcomparator.LATCHP) v(xdut.xcomparator.LATCHN) v(xdut.xcomparator.TAIL) i(vdd)
-tran 10n 106u 0 20n
+let tstop = tmeas_c + 33.5e-6
+tran 10n $&tstop 0 20n uic
 
 let vdd_v = vdd_c
-let tmeas = 72.5e-6
+let tmeas = tmeas_c
 let tend = tmeas + 31e-6
-meas tran cmp_pre find v(CMP) at=41e-6
+let tpre_end = tmeas - 31.5e-6
+meas tran cmp_pre find v(CMP) at=$&tpre_end
 meas tran cmp_end find v(CMP) at=tend
 let want = vid_c gt 0
 let got = cmp_end gt vdd_v/2

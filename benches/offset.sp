@@ -1,26 +1,29 @@
-core input offset by binary search on the decision, a preset cycle in each step
+core input offset by binary search on the decision, a preset cycle of the other sign before each step
+.include ../analog/reference.spice
 .include ../analog/core.spice
 
-.param vcm=0.5 vid=0
-.param vpre={vid >= 0 ? -0.05 : 0.05}
-.param tpre=5u tmeas=67.5u thalf=31.25u tedge=5n
-.csparam vdd_c={vdd}
+.param vcm=0.5
+.param tfirst=250u tperiod=62.5u thalf=31.25u tedge=5n
+.csparam vdd_c={vdd} vcm_c={vcm} tfirst_c={tfirst} tperiod_c={tperiod}
 
-vdd VDD 0 {vdd}
+* supply ramped from zero with the reference enabled, so no operating point is needed
+* the reference settles within 130 us at the slow corner, well before the first step
+vdd VDD 0 pwl(0 0 20u {vdd})
 xdut VDD 0 CMP_CLKB INP INN CMP ISRC_CORE ISNK_CORE core
+xreference VDD 0 VDD ISRC_CORE ISNK_CORE ISRC_DAC ISNK_DAC reference
 
-* bias as the reference delivers it
-isrc VDD ISRC_CORE 10n
-isnk ISNK_CORE 0 10n
+* the dac's share of the reference, as its diodes load it
+xdac_src ISRC_DAC ISRC_DAC 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xdac_snk ISNK_DAC ISNK_DAC VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
-* clock from a logic cell
-vclk CLKS 0 pwl(0 {vdd} {tpre} {vdd} {tpre+tedge} 0 {tpre+thalf} 0 {tpre+thalf+tedge} {vdd}
-+ {tmeas} {vdd} {tmeas+tedge} 0 {tmeas+thalf} 0 {tmeas+thalf+tedge} {vdd})
+* clock from a logic cell, one boost each period from tfirst
+vclk CLKS 0 pulse({vdd} 0 {tfirst} {tedge} {tedge} {thalf-tedge} {tperiod})
 rclk CLKS CMP_CLKB 5k
 
 * reference and top plates through the array's source resistance
-vinp SRCP 0 pwl(0 {vcm+vpre/2} {tmeas-20u} {vcm+vpre/2} {tmeas-19.9u} {vcm+vid/2})
-vinn SRCN 0 pwl(0 {vcm-vpre/2} {tmeas-20u} {vcm-vpre/2} {tmeas-19.9u} {vcm-vid/2})
+* the control section sets both sources between the stops of one transient
+vinp SRCP 0 dc {vcm}
+vinn SRCN 0 dc {vcm}
 rinp SRCP INP 100k
 rinn SRCN INN 100k
 cinp INP 0 1.6p
@@ -30,25 +33,48 @@ ccmp CMP 0 10f
 .control
 set num_threads=1
 save v(CMP)
+
+* step k presets in period 2k and decides in period 2k+1; inputs move 20 us before each boost
 let low = -0.03
 let high = 0.03
 let step = 0
-while step lt 10
+let steps = 10
+let tstop = tfirst_c + 2*steps*tperiod_c
+let tnext = tfirst_c - 20e-6
+stop when time > $&tnext
+tran 40n $&tstop 0 40n uic
+
+while step lt steps
   let middle = (low + high)/2
-  alterparam vid = $&middle
-  reset
-  tran 10n 99u 0 20n
-  meas tran cmp_end find v(CMP) at=98.5u
-  set decided = "$&cmp_end"
-  setplot const
-  destroy all
-  if $decided gt vdd_c/2
+  let preset = middle lt 0 ? 0.05 : -0.05
+  let positive = vcm_c + preset/2
+  let negative = vcm_c - preset/2
+  alter vinp dc = $&positive
+  alter vinn dc = $&negative
+  let tnext = tfirst_c + (2*step + 1)*tperiod_c - 20e-6
+  delete all
+  stop when time > $&tnext
+  resume
+
+  let positive = vcm_c + middle/2
+  let negative = vcm_c - middle/2
+  alter vinp dc = $&positive
+  alter vinn dc = $&negative
+  let tnext = tfirst_c + (2*step + 1)*tperiod_c + 31e-6
+  delete all
+  stop when time > $&tnext
+  resume
+
+  let last = length(v(CMP)) - 1
+  let decided = v(CMP)[last]
+  if decided gt vdd_c/2
     let high = middle
   else
     let low = middle
   end
   let step = step + 1
 end
+
 let vos_mv = (low + high)/2*1000
 echo "vos_mv = $&vos_mv"
 .endc

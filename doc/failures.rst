@@ -56,8 +56,16 @@ Comparator edges stopped the simulator
 The release stage and the set-reset latch switched in well under a nanosecond,
 and ngspice stopped with a timestep too small in 2 of 300 runs, once after the
 set-reset latch had flipped without cause. The snap devices are now 8 um long
-and every logic node of the comparator carries 5 fF, which keeps edges at a few
-nanoseconds. No run of the decision or offset bench has stopped since.
+and every logic node of the comparator carried 5 fF, which kept edges at a few
+nanoseconds.
+
+Those capacitors were ideal elements, which the drawn core cannot carry. With
+them removed and nothing in their place, 3 of 30 offset runs at tt stopped,
+each at the decision. Every logic node of the comparator and of the release
+stage (ARM, DECP, DECN, SET, RESET, HOLD, HOLDB, CMPB, CMP, the latch outputs,
+RAMPB and RELEASE) now carries the gate of an NMOS of 1u/1u, which the
+schematic and the layout both hold, and 30 of 30 offset runs at tt passed on
+the schematic.
 
 Whole-converter runs without an operating point
 -----------------------------------------------
@@ -91,3 +99,37 @@ before the edge was normal, and the conversion bench, whose bridges give
 which a cell driving the booster's input gates through its own resistance
 also gives, and runs at every corner. The cause inside the simulator was not
 found.
+
+Booster bottom plate with no capacitance to ground
+--------------------------------------------------
+
+Once the estimated wire loads left the core's schematic, the booster's bottom
+plate (BOOT) had no capacitance to ground. VAAB and BOOT, joined by 29 pF, then
+hang on the channel of the bottom-plate driver alone, and when an edge in the
+VAAB domain cut the timestep (the release snap, or the latch's decision)
+ngspice stopped with a timestep too small, naming BOOT. The decision bench
+with the real reference stopped at ff_1v1_70c, vcm 0.2, in 6 of 36 runs with
+inputs moved by steps of 17 uV, each 5.5 us after the boost, at the release
+snap. With 165 fF from BOOT to ground, the figure that the extracted layout
+gives (Metal5 of the tiles over the substrate), none of the 36 stopped. The
+core is now simulated as its extraction in every bench that judges it, and the
+dac keeps the bottom-plate load at its own booster instance.
+
+Failed operating point left the comparator dead
+-----------------------------------------------
+
+Biased from the reference with enable high, the decision bench's operating
+point failed at ss_0v9_0c in every stepping method, and the transient
+operating point that replaced it left VAAB at 0 V, so every decision was
+wrong. The decision, offset and booster benches now ramp the supply from zero
+with ``uic``, as the conversion bench does, and wait 250 us for the reference
+to settle before the first boost.
+
+Offset search with long steps
+-----------------------------
+
+To shorten the offset bench, its maximum timestep was raised from 20 ns to
+100 ns. Two thirds of the 30 samples at tt then ended at the edge of the search
+range, because decisions were lost. At 40 ns every sample gave the figure of
+the 20 ns run within one step of the search (0.06 mV), and the bench now uses
+40 ns.
