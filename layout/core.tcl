@@ -560,9 +560,6 @@ proc follower_tracks {row facing} {
 }
 
 proc draw_front {x0 y0} {
-    # xap4 is drawn in the pair row at 4u, or in the free slot when wider
-    set xap4_width 4
-
     set top [expr {$y0 + 55.5}]
 
     # left channel, stubs end at x0 + 2
@@ -649,8 +646,6 @@ proc draw_front {x0 y0} {
             incr column
             if {$name eq "dummy"} {
                 set name dummy_pair[incr dummy_count]
-            } elseif {$name eq "xap4" && $xap4_width != 4} {
-                continue
             }
             device $name sg13_hv_nmos 4 5 $x $y $facing
             if {[string match dummy* $name]} {
@@ -665,29 +660,6 @@ proc draw_front {x0 y0} {
                 contact_to_track $name S $row_tail
                 gate_to_track $name $row_shiftn
             }
-        }
-    }
-
-    # free slot right of the pair for a wide xap4
-    if {$xap4_width != 4} {
-        set fingers 4
-        device xap4 sg13_hv_nmos [expr {$xap4_width / double($fingers)}] 5 \
-            [expr {$pair_left + 48.29}] [expr {$upper_y - 3.0}] up $fingers
-        lassign [terminal xap4 D0] first_drain
-        lassign [terminal xap4 S1] first_source
-        set step [expr {$first_source - $first_drain}]
-        for {set finger 0} {$finger <= $fingers} {incr finger} {
-            set x [expr {$first_drain + $finger * $step}]
-            if {$finger % 2 == 0} {
-                via_stack $x $upper_latchn 1 2
-                via_stack $x $lower_latchn 1 2
-            } else {
-                via_stack $x $upper_tail 1 2
-                via_stack $x $lower_tail 1 2
-            }
-        }
-        for {set finger 0} {$finger < $fingers} {incr finger} {
-            gate_to_track xap4 $upper_shiftp 0 2 G$finger
         }
     }
 
