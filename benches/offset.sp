@@ -42,7 +42,7 @@ let steps = 10
 let tstop = tfirst_c + 2*steps*tperiod_c
 let tnext = tfirst_c - 20e-6
 stop when time > $&tnext
-tran 40n $&tstop 0 40n uic
+tran 20n $&tstop 0 20n uic
 
 while step lt steps
   let middle = (low + high)/2

@@ -131,5 +131,6 @@ Offset search with long steps
 To shorten the offset bench, its maximum timestep was raised from 20 ns to
 100 ns. Two thirds of the 30 samples at tt then ended at the edge of the search
 range, because decisions were lost. At 40 ns every sample gave the figure of
-the 20 ns run within one step of the search (0.06 mV), and the bench now uses
-40 ns.
+the 20 ns run within one step of the search (0.06 mV), but sample 1 of the
+fast corner stopped the simulator at its first decision (see the next note),
+so the bench keeps 20 ns.
