@@ -67,11 +67,13 @@ conversion-shifted: cosim layout
 	signoff sim $(CONFIG) conversion --corner ss_0v9_0c --at shift_lsb=0,0.333,0.5,0.667
 
 # each block's shortest bench at the crossings the sign-off corners leave out, recorded in doc/crossings.rst
+# a missed row is part of the record, so the table is written before the verdict is passed on
 crossings: cosim layout
-	signoff run benches/crossings.toml --only spec
+	status=0; signoff run benches/crossings.toml --only spec || status=$$?; \
 	$(PYTHON) doc/crossings_table.py benches/crossings.toml build/signoff/crossings/spec/values.csv \
 		--run "signoff run benches/crossings.toml --only spec, $$(date -u +%F), commit $$(git rev-parse --short HEAD)" \
-		> doc/crossings.rst
+		> doc/crossings.rst.new && mv doc/crossings.rst.new doc/crossings.rst; \
+	exit $$status
 
 # offset with mismatch on the shifter's current sources alone
 offset-shifter-sources: layout

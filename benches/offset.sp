@@ -35,10 +35,10 @@ set num_threads=1
 save v(CMP)
 
 * step k presets in period 2k and decides in period 2k+1; inputs move 20 us before each boost
-let low = -0.03
-let high = 0.03
+let low = -0.015
+let high = 0.015
 let step = 0
-let steps = 10
+let steps = 8
 let tstop = tfirst_c + 2*steps*tperiod_c
 let tnext = tfirst_c - 20e-6
 stop when time > $&tnext

@@ -21,10 +21,10 @@ names that part, and the part stands in ``signoff/pending``.
      - high
      - The core releases the precharge through a current-starved delay in the
        VAAB domain, after the shifter outputs have settled.
-     - ``decision`` prints both latch outputs at release
-       (``latch_p_release_v``, ``latch_n_release_v``) at every corner, both
-       signs and every common mode; ``offset`` at tt. On the extracted core:
-       waits for the core layout.
+     - ``decision`` on the extracted core prints both latch outputs at
+       release (``latch_p_release_v``, ``latch_n_release_v``) at every
+       corner, both signs and every common mode, in both sign-off
+       configurations; ``offset`` at all three corners.
    * - R2
      - At ss, 0.9 V, 0 C and a common mode of 0.8 V the shifter slew and the
        latch's common-mode fall add up to about 33 us against 30 us.
@@ -50,8 +50,10 @@ names that part, and the part stands in ``signoff/pending``.
        latch integrates during the slew.
      - medium
      - Release after settling (R1); static offset allocation of 2.2 mV.
-     - ``offset``, 30 samples at tt. The run with only the shifter current
-       sources mismatched is not built yet.
+     - ``offset``, 30 samples at tt and 15 at ss and ff, on the extracted
+       core. ``make offset-shifter-sources`` runs 30 samples at tt on the
+       extracted core with mismatch on the six shifter current sources alone:
+       R4_FIGURE.
    * - R5
      - The first sample after enable is taken with the drivers on.
      - high
@@ -84,7 +86,9 @@ names that part, and the part stands in ``signoff/pending``.
        decision rows simulate the extracted core.
      - medium
      - The slip is planted in the schematic and the layout script together.
-     - Waits for the core layout and the fault.
+     - The comparator fault of ``signoff/core.toml`` widens xap4 to 40 um in
+       analog/comparator.spice and layout/core.tcl; LVS still matches, and
+       ``decision_correct`` on the extracted core catches it.
    * - R10
      - A single-cycle decision bench shows no output edge in half its cases.
      - medium
@@ -129,3 +133,86 @@ names that part, and the part stands in ``signoff/pending``.
      - ``conversion`` at ss_0v9_0c prints ``plate_min_v``, the lowest plate
        voltage at the end of any of the sixteen samples, the one after the
        0.9 to 0.1 V step included.
+   * - R12
+     - Removing the drawn core's small capacitors brings back simulator
+       stops.
+     - high
+     - Every logic node of the comparator and the release stage carries the
+       gate of a 1u/1u NMOS, which the schematic and the layout both hold.
+       The release stage's bypass device is 16 um long (see the design
+       failures), and the offset bench keeps a 20 ns maximum step.
+     - ``offset`` on the extracted core, 100 samples at tt: OFF100_FIGURE.
+       ``decision`` at every corner, 6 runs each in both configurations,
+       none stopped. At ff the offset bench still stopped in 2 of 96 samples
+       outside the sign-off's own seeds, which the design failures record.
+   * - R13
+     - A .noise estimate of the boosted front end has no operating point.
+     - high
+     - A fixture of the shifter and pair with the rail, bias and latch
+       outputs held by sources at their release values; the model's
+       agreement run sets its noise to zero.
+     - Waits for the noise estimate and the model (``signoff/pending``:
+       comparator_noise, model).
+   * - R14
+     - The dac fault's rerun of the model bench lengthens CI past its aim.
+     - medium
+     - The comparator and layout faults belong to ``signoff/core.toml``.
+     - Both faults run in ``signoff/core.toml``. The whole CI time, wall and
+       CPU, is in each closing note: CI_FIGURE.
+   * - R15
+     - The comparator fault, widened in place, voids its own runs.
+     - medium
+     - The wide unit takes the free space right of the pair rows, where the
+       LATCHN, TAIL and SHIFTP tracks already run. VAAB, RELEASE, SHIFTP,
+       SHIFTN, LATCHP, LATCHN and TAIL are labelled in the top cell.
+     - The patched copy matched in ``signoff extract`` and passed the drc
+       and lvs checks; the fault is caught in the faults check of
+       ``signoff/core.toml``.
+   * - R16
+     - Process and passive crossings cannot become rows.
+     - medium
+     - Supply and temperature crossings become rows with vdd, vref and temp
+       on the nearest corner; process and passive crossings are recorded and
+       listed when they fail.
+     - ``make crossings`` and its table in doc/crossings.rst: CROSS_FIGURE.
+
+The first cut was reviewed once more after it landed. Each repair below is
+covered by the run named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The decision and offset benches biased the core with ideal 10 nA
+       sources in place of the reference.
+     - medium
+     - Both benches bias the core from the reference, enabled, with the
+       dac's share of its outputs ending in the dac's own diodes.
+     - ``decision`` and ``offset`` at every corner. On the extracted core
+       the decision takes 10.7 to 21.0 us, against 10.2 to 14.2 us on the
+       schematic with ideal bias.
+   * - C2
+     - The booster bench started from an operating point that converged only
+       through ngspice's transient fallback.
+     - low
+     - The supply ramps from zero and the transient starts with ``uic``.
+     - ``booster`` at every corner.
+   * - C3
+     - analog/dac.spice described the planted dac fault in its comments.
+     - low
+     - The comments are gone; the fault's patch alone will describe it.
+     - Reading analog/dac.spice.
+   * - C4
+     - The conversion deck stopped at ss_0v9_0c with other inputs.
+     - high
+     - The release stage's bypass device is 16 um long, and the booster's
+       bottom plate keeps its capacitance to ground in every simulation (see
+       the design failures).
+     - ``make conversion-shifted`` (four input sets at ss_0v9_0c, at 0.9 V
+       and 0.85 V): eight runs, none stopped, codes within 1 LSB.

@@ -132,5 +132,40 @@ To shorten the offset bench, its maximum timestep was raised from 20 ns to
 100 ns. Two thirds of the 30 samples at tt then ended at the edge of the search
 range, because decisions were lost. At 40 ns every sample gave the figure of
 the 20 ns run within one step of the search (0.06 mV), but sample 1 of the
-fast corner stopped the simulator at its first decision (see the next note),
-so the bench keeps 20 ns.
+fast corner stopped the simulator at its first decision (see the last note),
+so the bench keeps 20 ns. To pay for it, the search now takes 8 steps over
+plus and minus 15 mV (0.12 mV resolution) instead of 10 over 30 mV, which is
+more than seven standard deviations of the offset at every corner.
+
+Release snap stopped the whole-circuit run
+------------------------------------------
+
+The conversion deck at ss_0v9_0c, with its sixteen inputs moved by a third and
+by two thirds of an LSB, stopped with a timestep too small in 1 of 2 runs of
+the first cut (15.07 ms, 9.4 us after a boost, at the decision) and in 1 of 8
+runs with the extracted core (the 0.85 V run with inputs two thirds of an LSB
+up, 10.15 us after a boost, with RELEASE at 0.57 V and rising). Both times no
+logic output was changing: the bridges' 0.3 ns edges come only at the falling
+clock edge, 31 us away. In the second case the stop came as the snap of the
+release stage began. Its bypass device (xi1f) pulls I1S, a node of a few
+femtofarads, to ground once RELEASE passes its threshold, and the loop through
+xi1n and xi2p then closes within tens of nanoseconds. ngspice cuts the step to
+follow it, fails to converge, and cuts it further until it gives up. In the
+decision bench with the schematic core, at ff_1v1_70c and with the clock phase
+and the input moved over 216 runs, 4 runs stopped with xi1f 8 um long and none
+with 16 um. xi1f is now 16 um long, which stretches the snap but still turns
+the precharge off within a microsecond, and ``make conversion-shifted`` ran
+all eight conversions (four input sets, at 0.9 V and at 0.85 V) through.
+
+Rare stops at the decision at the fast corner
+---------------------------------------------
+
+The offset bench on the extracted core at ff_1v1_70c stopped in 2 of 96
+samples (seeds 1 to 48, once with a 40 ns and once with a 20 ns maximum
+step), each at a decision while the set-reset latch flipped, with ngspice
+naming the boosted latch's tail. That is about one stop in a thousand
+comparator cycles. ngspice gives the same result for the same deck, so the
+sign-off's own runs either stop every time or never, and with the 20 ns step
+they run through. The cause inside the simulator was not found. The decision
+bench ran 432 cycles at ff_1v1_70c with the clock phase and the input moved
+and none stopped.

@@ -71,30 +71,49 @@ project's own budgets for the boosted rail. Rows that are not measured stand in 
 | Boosted rail at the decision, 15 us after each boost, lowest of eight boosts, transistors (project budget) | at least 1.7 | 1.7642 | V | ss_0v9_0c | 1.7642 | 2.1 | met on the schematic |
 | Highest boosted rail over eight boosts, transistors (project reliability budget) | at most 2.2 | 2.1888 | V | ff_1v1_70c | 1.7934 | 2.1888 | met on the schematic |
 
+## Layout
+
+The comparator core (booster with its four 70 um cap_cmim tiles, bias, release delay, shifters, boosted latch and
+its back end) is drawn by one Magic script, `layout/core.tcl`, with the kit's device generators. It measures
+229 x 215 um (49,312 um2). The shifter followers and the boosted latch pair are common-centroid with dummies, and
+substrate ties lie within 10.3 um of every N+ area. Every bench that judges the core simulates its extraction
+with coupling capacitances (`parasitics = "c"`); the reference and the dac stay schematic.
+
+![core layout](doc/core_layout.png)
+
+`signoff/core.toml` checks the core alone: the kit's DRC, LVS, extraction, `decision_correct` on the extracted
+netlist at every corner, and two planted faults (tests/faults/). `layout/rules.py` measures the latch-up tie
+distance (LU.b) and the wide-metal spacing rules on the GDS by itself.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: reference, booster, shifter, comparator, core, dac, and the top level pitch_lift |
+| layout/ | the Magic script of the core, the rule measurements and the layout plot |
 | rtl/ | sar_ctrl in SystemVerilog |
 | tb/ | the d_cosim wrapper of sar_ctrl, the enable test and the random-start test (Icarus) |
-| benches/ | ngspice decks of the sign-off benches |
+| benches/ | ngspice decks of the sign-off benches, and the configurations of the crossing and offset records |
 | measure/ | measurements of the benches (Python with NumPy) |
-| tests/ | pytest cases; synthetic inputs in tests/cases/ with their generator |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | design review table and design failure notes |
+| tests/ | pytest cases; synthetic inputs in tests/cases/ with their generators, deliberate-bug patches in tests/faults/ |
+| signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
+| doc/ | design review table, design failure notes, crossing record and the layout plot |
 
 ## Tools
 
 The sign-off is `signoff`, a tool this project needs and does not contain. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
-The checks also need ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Python 3 with NumPy and
-pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The checks also need ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Magic, Python 3 with NumPy,
+pytest and the `klayout` module, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 A typical conversion (sixteen inputs at tt, 1.0 V, 27 C, about 4 minutes on one thread):
 
     make conversion
 
-The tests (pytest, then the whole sign-off; about 5 minutes on 8 cores):
+The tests (pytest, the rule measurements on the core, then both sign-off configurations; CI_WALL on 8 cores):
 
     make check
+
+Records that CI does not run: `make crossings` (each block's shortest bench at seven crossings of process, supply,
+temperature and passives, written to doc/crossings.rst), `make conversion-shifted` (the conversion at ss_0v9_0c
+with four input sets), and `make offset-shifter-sources` (offset with mismatch on the shifter current sources alone).
