@@ -72,7 +72,7 @@ crossings: cosim layout
 	status=0; signoff run benches/crossings.toml --only spec || status=$$?; \
 	$(PYTHON) doc/crossings_table.py benches/crossings.toml build/signoff/crossings/spec/values.csv \
 		--run "signoff run benches/crossings.toml --only spec, $$(date -u +%F), commit $$(git rev-parse --short HEAD)" \
-		> doc/crossings.rst.new && mv doc/crossings.rst.new doc/crossings.rst; \
+		> doc/crossings.rst.new && mv doc/crossings.rst.new doc/crossings.rst || status=1; \
 	exit $$status
 
 # offset with mismatch on the shifter's current sources alone

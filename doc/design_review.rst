@@ -53,7 +53,8 @@ names that part, and the part stands in ``signoff/pending``.
      - ``offset``, 30 samples at tt and 15 at ss and ff, on the extracted
        core. ``make offset-shifter-sources`` runs 30 samples at tt on the
        extracted core with mismatch on the six shifter current sources alone:
-       R4_FIGURE.
+       0.52 mV sigma on 2026-12-25 (commit 9c00211), against 2.03 mV with
+       every device mismatched in the clean-clone CI run.
    * - R5
      - The first sample after enable is taken with the drivers on.
      - high
@@ -101,9 +102,11 @@ names that part, and the part stands in ``signoff/pending``.
      - medium
      - At most 5 minutes per long run on one thread at the slowest corner.
      - The time of ``conversion`` at ss_0v9_0c is recorded in the closing
-       note of each landing: 3 minutes 57 seconds on one thread on
-       2026-12-25 (see the note on the truncation tolerance in the design
-       failures).
+       note of each landing: 3 minutes 57 seconds on one thread with the
+       schematic core (see the note on the truncation tolerance in the
+       design failures), and 5 minutes 46 seconds with the extracted core
+       (commit 9c00211, beside its 0.85 V run on an otherwise idle machine,
+       11.3 CPU-minutes for both), which is over the 5-minute target.
    * - S1
      - VDD ramps with EN high, so sar_ctrl is never reset. Its registers
        start at random, and a random state can raise DRDY with a code that
@@ -141,10 +144,12 @@ names that part, and the part stands in ``signoff/pending``.
        gate of a 1u/1u NMOS, which the schematic and the layout both hold.
        The release stage's bypass device is 16 um long (see the design
        failures), and the offset bench keeps a 20 ns maximum step.
-     - ``offset`` on the extracted core, 100 samples at tt: OFF100_FIGURE.
+     - ``offset`` on the extracted core, 100 samples at tt (seeds 1 to 100,
+       commit 9c00211): 1.79 mV sigma, none stopped.
        ``decision`` at every corner, 6 runs each in both configurations,
-       none stopped. At ff the offset bench still stopped in 2 of 96 samples
-       outside the sign-off's own seeds, which the design failures record.
+       none stopped. At ff the earlier 10-step offset search stopped in 2 of
+       96 samples (seeds 1 to 48, at 40 ns and at 20 ns), which the design
+       failures record.
    * - R13
      - A .noise estimate of the boosted front end has no operating point.
      - high
@@ -157,8 +162,9 @@ names that part, and the part stands in ``signoff/pending``.
      - The dac fault's rerun of the model bench lengthens CI past its aim.
      - medium
      - The comparator and layout faults belong to ``signoff/core.toml``.
-     - Both faults run in ``signoff/core.toml``. The whole CI time, wall and
-       CPU, is in each closing note: CI_FIGURE.
+     - Both faults run in ``signoff/core.toml``, which ``.ci/run`` runs before
+       ``signoff/pitch_lift.toml``. The clean-clone run of commit 9c00211 took
+       19 min 19 s on 8 cores and 139 CPU-minutes (8,314 s).
    * - R15
      - The comparator fault, widened in place, voids its own runs.
      - medium
@@ -174,7 +180,10 @@ names that part, and the part stands in ``signoff/pending``.
      - Supply and temperature crossings become rows with vdd, vref and temp
        on the nearest corner; process and passive crossings are recorded and
        listed when they fail.
-     - ``make crossings`` and its table in doc/crossings.rst: CROSS_FIGURE.
+     - ``make crossings`` and its table in doc/crossings.rst (commit 9c00211):
+       every row met at all seven crossings and no run stopped, so no row was
+       added. The boosted rail at the decision came to 1.7002 V at ff, 0.9 V,
+       70 C, just above its 1.7 V budget.
 
 The first cut was reviewed once more after it landed. Each repair below is
 covered by the run named in its last column.

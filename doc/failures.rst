@@ -160,12 +160,13 @@ all eight conversions (four input sets, at 0.9 V and at 0.85 V) through.
 Rare stops at the decision at the fast corner
 ---------------------------------------------
 
-The offset bench on the extracted core at ff_1v1_70c stopped in 2 of 96
-samples (seeds 1 to 48, once with a 40 ns and once with a 20 ns maximum
-step), each at a decision while the set-reset latch flipped, with ngspice
-naming the boosted latch's tail. That is about one stop in a thousand
-comparator cycles. ngspice gives the same result for the same deck, so the
-sign-off's own runs either stop every time or never, and with the 20 ns step
-they run through. The cause inside the simulator was not found. The decision
-bench ran 432 cycles at ff_1v1_70c with the clock phase and the input moved
-and none stopped.
+The offset bench on the extracted core at ff_1v1_70c (its earlier search of
+10 steps) stopped in 2 of 96 samples, seeds 1 to 48 once with a 40 ns and once
+with a 20 ns maximum step. Each stop came at a decision while the set-reset
+latch flipped, with ngspice naming the boosted latch's tail. That is about one
+stop in a thousand comparator cycles. ngspice gives the same result for the
+same deck, so a run of the sign-off either stops every time or never, and in
+the clean-clone CI run of commit 9c00211 none did. The cause inside the
+simulator was not found, and the hazard stays for decks that change. The
+decision bench ran 432 cycles at ff_1v1_70c with the clock phase and the input
+moved, and none stopped.

@@ -42,25 +42,26 @@ own, so after a supply ramp with EN high its registers start in a random state. 
 
 ## Results
 
-Figures of the transistor-level schematic; no block is drawn yet, so the rows that name the extracted core are
-still judged on the schematic. The table is `spec/table.md` of the `signoff run signoff/pitch_lift.toml` that
-`.ci/run` made on a clean clone of commit fe889a4 (2026-12-25, verdict SIGNOFF OPEN). The last two rows are the
-project's own budgets for the boosted rail. Rows that are not measured stand in `signoff/pending`.
+The table is `spec/table.md` of the `signoff run signoff/pitch_lift.toml` that `.ci/run` made on a clean clone
+of commit 9c00211 (2026-12-25, verdict SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS in the same run). In
+every bench the core is its extraction from layout/core.tcl, while the reference and the dac are schematics, so
+signoff reports every row "on the schematic". The last four rows are the project's own: the budgets of the boosted
+rail, and the offset at the slow and fast corners. Rows that are not measured stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors | at most 1 | 0 | LSB | tt_1v0_27c | 0 | 0 | met on the schematic |
-| Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors with the extracted core | at most 2 | 0 | LSB | tt_1v0_27c | 0 | 0 | met on the schematic |
+| Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors with the extracted core | at most 2 | 1 | LSB | ss_0v9_0c | 0 | 1 | met on the schematic |
 | Code reversals over the sixteen rising inputs, transistors with the extracted core | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met on the schematic |
 | First valid code after enable rises, transistors | at most 1.5 | 1.118 | ms | tt_1v0_27c | 1.118 | 1.118 | met on the schematic |
-| Average power from VDD and VREF at 1 kS/s, logic excluded, transistors | at most 300 | 138.97 | nW | tt_1v0_27c | 138.97 | 138.97 | met on the schematic |
+| Average power from VDD and VREF at 1 kS/s, logic excluded, transistors | at most 300 | 143.54 | nW | tt_1v0_27c | 143.54 | 143.54 | met on the schematic |
 | Code error at a 0.85 V supply and reference, transistors | at most 1 | 1 | LSB | tt_1v0_27c vdd=0.85 vref=0.85 | 1 | 1 | met on the schematic (stretch) |
-| Reference current within 5% of its final value after enable rises, transistors | at most 300 | 126.01 | us | ss_0v9_0c | 27.294 | 126.01 | met on the schematic |
-| Reference current error 300 us after a 1 ms supply ramp with enable high, transistors | at most 5 | 3.2957e-05 | % | tt_1v0_27c | 1.1539e-06 | 3.2957e-05 | met on the schematic |
-| Analog current from VDD and VREF with enable low, transistors | at most 5 | 0.23034 | nA | ff_1v1_70c | 0.0014942 | 0.23034 | met on the schematic |
+| Reference current within 5% of its final value after enable rises, transistors | at most 300 | 130.51 | us | ss_0v9_0c | 28.141 | 130.51 | met on the schematic |
+| Reference current error 300 us after a 1 ms supply ramp with enable high, transistors | at most 5 | 3.2974e-05 | % | tt_1v0_27c | 1.2092e-06 | 3.2974e-05 | met on the schematic |
+| Analog current from VDD and VREF with enable low, transistors | at most 5 | 0.23339 | nA | ff_1v1_70c | 0.00151 | 0.23339 | met on the schematic |
 | Wrong decisions on a 2 mV input, common mode 0.2 to 0.8 V, extracted core | at most 0 | 0 |  | tt_1v0_27c vcm=0.2 vid=-0.002 | 0 | 0 | met on the schematic |
-| Decision time on a 2 mV input from the clock edge, common mode 0.2 to 0.8 V, extracted core | at most 30 | 14.195 | us | ff_1v1_70c vcm=0.2 vid=0.002 | 10.249 | 14.195 | met on the schematic |
-| Input offset sigma, untrimmed, typical mismatch, extracted core | at most 3 | 1.9493 | mV | tt_1v0_27c vcm=0.5, sigma of 30 samples | 1.9493 | 1.9493 | met on the schematic |
+| Decision time on a 2 mV input from the clock edge, common mode 0.2 to 0.8 V, extracted core | at most 30 | 21.026 | us | ss_0v9_0c vcm=0.2 vid=0.002 | 10.68 | 21.026 | met on the schematic |
+| Input offset sigma, untrimmed, typical mismatch, extracted core | at most 3 | 2.034 | mV | tt_1v0_27c vcm=0.5, sigma of 30 samples | 2.034 | 2.034 | met on the schematic |
 | Largest code difference between the model and the transistors, sixteen DC inputs | at most 1 |  | LSB |  |  |  | not measured |
 | SNDR of the model for a slow full-scale sine | at least 46 |  | dB |  |  |  | not measured (stretch) |
 | Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -68,8 +69,10 @@ project's own budgets for the boosted rail. Rows that are not measured stand in 
 | Routing and antenna violations of the logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Boosted rail at the decision, 15 us after each boost, lowest of eight boosts, transistors (project budget) | at least 1.7 | 1.7642 | V | ss_0v9_0c | 1.7642 | 2.1 | met on the schematic |
-| Highest boosted rail over eight boosts, transistors (project reliability budget) | at most 2.2 | 2.1888 | V | ff_1v1_70c | 1.7934 | 2.1888 | met on the schematic |
+| Boosted rail at the decision, 15 us after each boost, lowest of eight boosts, transistors (project budget) | at least 1.7 | 1.7574 | V | ss_0v9_0c | 1.7574 | 2.0823 | met on the schematic |
+| Highest boosted rail over eight boosts, transistors (project reliability budget) | at most 2.2 | 2.1841 | V | ff_1v1_70c | 1.7915 | 2.1841 | met on the schematic |
+| Input offset sigma, untrimmed, typical mismatch, extracted core, slow corner (project row) | at most 3 | 1.7044 | mV | ss_0v9_0c vcm=0.5, sigma of 15 samples | 1.7044 | 1.7044 | met on the schematic |
+| Input offset sigma, untrimmed, typical mismatch, extracted core, fast corner (project row) | at most 3 | 1.7004 | mV | ff_1v1_70c vcm=0.5, sigma of 15 samples | 1.7004 | 1.7004 | met on the schematic |
 
 ## Layout
 
@@ -110,7 +113,7 @@ A typical conversion (sixteen inputs at tt, 1.0 V, 27 C, about 4 minutes on one 
 
     make conversion
 
-The tests (pytest, the rule measurements on the core, then both sign-off configurations; CI_WALL on 8 cores):
+The tests (pytest, the rule measurements on the core, then both sign-off configurations; about 20 minutes on 8 cores):
 
     make check
 
