@@ -84,11 +84,8 @@ offset-shifter-sources: layout
 signoff: cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the project's test command: measurement and logic tests, then the whole sign-off
-check: cosim layout
-	$(PYTHON) -m pytest -q tests
-	$(PYTHON) layout/rules.py $(CORE_GDS)
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# the project's test command: measurement and logic tests, the core's rules, then the whole sign-off
+check: test rules signoff
 
 clean:
 	rm -rf build spec

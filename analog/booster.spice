@@ -21,5 +21,4 @@ xc2 VAAB BOT cap_cmim w={tile} l={tile}
 xc3 VAAB BOT cap_cmim w={tile} l={tile}
 xc4 VAAB BOT cap_cmim w={tile} l={tile}
 
-
 .ends booster

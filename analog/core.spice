@@ -29,8 +29,8 @@ xcr RAMP VSS cap_cmim w=3.7u l=3.7u
 * starved first stage, then snap
 * the first stage draws at most one 5 nA unit while RAMP crosses its threshold, and RELEASE
 * bypasses that unit as it rises, so the precharge turns off within a microsecond. The
-* feedback devices are long because a faster snap stalls ngspice: it cuts the step until
-* the 29 pF booster capacitor swamps the solution and Newton can no longer converge.
+* feedback devices are long, xi1f at 16 um, because a faster snap made ngspice stop with a
+* timestep too small in whole-converter runs.
 xi1p RAMPB RAMP VAAB VAAB sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi1n RAMPB RAMP I1S VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xi1s I1S ISRC_CORE VSS VSS sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -16,5 +16,4 @@ xsn1 OUTN PBIAS VAAB VAAB sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=
 xsn2 OUTN PBIAS VAAB VAAB sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsn3 OUTN PBIAS VAAB VAAB sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-
 .ends shifter

@@ -8,7 +8,7 @@ core decision on a small input after a preset cycle of the other sign
 .csparam vdd_c={vdd} vid_c={vid} tmeas_c={tmeas}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed
-* the reference settles within 130 us at the slow corner, well before the preset cycle
+* the reference settles within about 130 us at the slow corner, well before the preset cycle
 vdd VDD 0 pwl(0 0 20u {vdd})
 xdut VDD 0 CMP_CLKB INP INN CMP ISRC_CORE ISNK_CORE core
 xreference VDD 0 VDD ISRC_CORE ISNK_CORE ISRC_DAC ISNK_DAC reference

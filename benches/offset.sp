@@ -7,7 +7,7 @@ core input offset by binary search on the decision, a preset cycle of the other 
 .csparam vdd_c={vdd} vcm_c={vcm} tfirst_c={tfirst} tperiod_c={tperiod}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed
-* the reference settles within 130 us at the slow corner, well before the first step
+* the reference settles within about 130 us at the slow corner, well before the first step
 vdd VDD 0 pwl(0 0 20u {vdd})
 xdut VDD 0 CMP_CLKB INP INN CMP ISRC_CORE ISNK_CORE core
 xreference VDD 0 VDD ISRC_CORE ISNK_CORE ISRC_DAC ISNK_DAC reference
