@@ -1,7 +1,6 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/pitch_lift.toml
-CONFIGS := signoff/core.toml signoff/pitch_lift.toml
 CORNER ?= tt_1v0_27c
 
 COSIM_DIR := build/cosim
@@ -13,8 +12,8 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/core.gds
 
-.PHONY: all cosim layout layout-png rules logic-enable logic-random-start test check conversion \
-	conversion-shifted crossings offset-shifter-sources signoff clean
+.PHONY: all cosim layout layout-png rules logic-enable logic-random-start logic flow test check conversion \
+	model conversion-shifted crossings offset-shifter-sources plots signoff clean
 
 all: cosim
 
@@ -56,11 +55,23 @@ build/logic/%.log: $(RTL) tb/sar_ctrl_%_tb.sv
 	vvp -n build/logic/$*.vvp > $@
 	cat $@
 
+# the Icarus reset test and the self-checking bench around the model, in build/logic
+logic:
+	bash tb/logic.sh
+
+# sar_ctrl through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
+
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
 conversion: cosim layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
+
+# the model against the transistors at one corner, with its block decks
+model: cosim layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the conversion deck at the slow corner with its inputs moved by a third, a half and two thirds of an lsb
 conversion-shifted: cosim layout
@@ -81,8 +92,14 @@ offset-shifter-sources: layout
 	$(PYTHON) benches/shifter_sources.py
 	signoff sim benches/shifter_sources.toml offset --corner tt_1v0_27c
 
+# both configurations side by side; the core's report is printed once the models' run ends
 signoff: cosim layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build
+	status=0; \
+	signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/pitch_lift.toml || status=1; \
+	wait $$core || status=1; \
+	echo; cat build/signoff_core.log; exit $$status
 
 # the project's test command: measurement and logic tests, the core's rules, then the whole sign-off
 check: test rules signoff

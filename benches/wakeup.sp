@@ -51,5 +51,13 @@ echo "isnk_core_na = $&isnk_core_na"
 echo "isrc_dac_na = $&isrc_dac_na"
 echo "isnk_dac_na = $&isnk_dac_na"
 echo "vdd_na = $&vdd_na"
+
+* core currents for the datasheet's wake-up plot
+let isrc_core = i(vmsc)
+let isnk_core = i(vmkc)
+linearize isrc_core isnk_core
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat isrc_core isnk_core
 .endc
 .end

@@ -1,0 +1,246 @@
+"""Model bench: the real-number model against the transistors at one corner."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from measure import conversion, spectrum  # noqa: E402
+from measure.waveform import MeasureError, read_table  # noqa: E402
+
+INPUTS = 16
+
+# slow sine for the model's spectrum: a prime number of periods in 1024 conversions
+SINE_CONVERSIONS = 1024
+SINE_CYCLES = 13
+SINE_AMPLITUDE = 0.48
+SINE_SEED = 7
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|\berror:", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    """A deck or a model run that gave no usable figure."""
+
+
+def listed_subcircuits(netlist):
+    names = set()
+    for line in netlist.read_text().splitlines():
+        match = re.match(r"^\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            names.add(match.group(1).lower())
+    return names
+
+
+def expand(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            lines.extend(expand((path.parent / match.group(1).strip("\"'")).resolve()))
+        else:
+            lines.append(line)
+    return lines
+
+
+def without_subcircuits(lines, names):
+    kept = []
+    skipping = False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        elif not skipping:
+            kept.append(line)
+        if skipping and keyword == ".ends":
+            skipping = False
+    return kept
+
+
+# a deck is built as signoff builds one: its header, the cells' netlist, and the deck without
+# the listed cells' own subcircuits
+def build_deck(source, folder, params, names, extracted):
+    lines = expand(source)
+    title, body = lines[0], without_subcircuits(lines[1:], names)
+    body = [line.replace("$ROOT", str(ROOT)) for line in body]
+
+    # the extracted core is flat, so its inner nets are named after their path
+    if extracted:
+        body = [re.sub(r"\b(xdut)\.(x\w+)\.(\w+)", r"\1.\2_\3", line, flags=re.IGNORECASE) for line in body]
+
+    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
+    overrides = [f".param {name}={value}" for name, value in params.items()]
+    deck = ([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+            + body[:end] + overrides + body[end:])
+
+    path = folder / f"{source.stem}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def run_deck(name, source, params=None, required=()):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    names = listed_subcircuits(netlist)
+    extracted = "comparator" not in names
+    deck = build_deck(ROOT / source, folder, params or {}, names, extracted)
+
+    log = folder / "run.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}, {failed[:3]} (see {log})")
+
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [figure for figure in required if figure not in figures]
+    if missing:
+        raise BenchError(f"{name}: no {', '.join(missing)} in {log}")
+    return folder, figures
+
+
+def block_decks():
+    """Offset, decision, noise, wake-up and current decks, one after another on one core."""
+    parameters = {}
+
+    _, offset = run_deck("offset", "benches/offset.sp", {"vcm": 0.5}, ["vos_mv"])
+    parameters["offset_mv"] = offset["vos_mv"]
+
+    delays = []
+    for vid in (0.002, -0.002):
+        _, decision = run_deck(f"decision_{'plus' if vid > 0 else 'minus'}", "benches/decision.sp",
+                               {"vcm": 0.5, "vid": vid},
+                               ["wrong", "delay_us", "release_us", "latch_p_release_v",
+                                "latch_n_release_v", "vaab_release_v", "trel", "tsplit"])
+        if decision["wrong"] != 0:
+            raise BenchError(f"decision deck at vid {vid} decided wrongly, so it gives no decision time")
+        delays.append(decision["delay_us"])
+        if vid > 0:
+            release = decision
+    parameters["decision_us"] = max(delays)
+
+    _, noise = run_deck("noise", "benches/noise.sp",
+                        {"vaab": release["vaab_release_v"], "latch_p": release["latch_p_release_v"],
+                         "latch_n": release["latch_n_release_v"], "vcm": 0.5,
+                         "tint": release["tsplit"] - release["trel"]},
+                        ["noise_uv"])
+    parameters["noise_uv"] = noise["noise_uv"]
+    parameters["vaab_release_v"] = release["vaab_release_v"]
+    parameters["latch_p_release_v"] = release["latch_p_release_v"]
+    parameters["latch_n_release_v"] = release["latch_n_release_v"]
+    parameters["integration_us"] = (release["tsplit"] - release["trel"]) * 1e6
+
+    _, wakeup = run_deck("wakeup", "benches/wakeup.sp", {}, ["settle_us"])
+    parameters["wakeup_us"] = wakeup["settle_us"]
+
+    blocks = ["reference_on_na", "core_on_na", "dac_on_na", "vref_on_na"]
+    _, current = run_deck("current", "benches/current.sp", {}, ["idd_on_na", "idd_off_na", *blocks])
+    for name in ["idd_on_na", "idd_off_na", *blocks]:
+        parameters[name] = current[name]
+    return parameters
+
+
+def transistor_conversion():
+    folder, _ = run_deck("conversion", "benches/conversion.sp")
+    figures, rows = conversion.measure(read_table(folder / "conversion.dat", conversion.COLUMNS), INPUTS)
+    return figures, rows
+
+
+def run_model(name, parameters, supply, noise_v, extra, inputs=None):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    top = "model_conversion_tb"
+    values = {
+        "OFFSET_V": parameters["offset_mv"] * 1e-3,
+        "NOISE_V": noise_v,
+        "DECISION_S": parameters["decision_us"] * 1e-6,
+        "WAKEUP_S": parameters["wakeup_us"] * 1e-6,
+        "IDD_ON_A": parameters["idd_on_na"] * 1e-9,
+        "IDD_OFF_A": parameters["idd_off_na"] * 1e-9,
+        "SUPPLY_V": supply,
+        **extra,
+    }
+    defines = [f"-P{top}.{key}={value!r}" for key, value in values.items()]
+    sources = [ROOT / "rtl/sar_ctrl.sv", ROOT / "model/pitch_lift_model.sv", ROOT / "tb/model_conversion_tb.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", "model.vvp", *defines,
+                            *map(str, sources)], cwd=folder, capture_output=True, text=True, check=False)
+    if build.returncode != 0:
+        raise BenchError(f"{name}: iverilog failed: {build.stderr.strip()[:500]}")
+
+    arguments = ["vvp", "-n", "model.vvp", "+codes=codes.txt"]
+    if inputs is not None:
+        (folder / "inputs.txt").write_text("".join(f"{value:.6f}\n" for value in inputs))
+        arguments.append("+inputs=inputs.txt")
+    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, check=False)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"{name}: model run failed: {(result.stdout + result.stderr).strip()[-500:]}")
+
+    power = re.search(r"model_power_nw = (\S+)", result.stdout)
+    if power is None:
+        raise BenchError(f"{name}: the model printed no power")
+    codes = spectrum.read_codes(folder / "codes.txt")
+    return codes, float(power.group(1))
+
+
+def main():
+    supply = float(os.environ["SIGNOFF_VDD"])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        conversion_job = pool.submit(transistor_conversion)
+        blocks_job = pool.submit(block_decks)
+        try:
+            parameters = blocks_job.result()
+            figures, rows = conversion_job.result()
+        except (BenchError, MeasureError) as error:
+            print(f"model bench failed: {error}", file=sys.stderr)
+            return 1
+
+    inputs = [vin for vin, _, _, _ in rows]
+    try:
+        # the transistors are silent in transient, so the agreement run has no noise
+        model_codes, model_power = run_model("model", parameters, supply, 0.0, {"CONVERSIONS": INPUTS}, inputs)
+        if len(model_codes) != INPUTS:
+            raise BenchError(f"the model gave {len(model_codes)} codes, expected {INPUTS}")
+        sndr = None
+        if os.environ.get("SIGNOFF_PROCESS") == "tt":
+            sine_codes, _ = run_model("model_sine", parameters, supply, parameters["noise_uv"] * 1e-6,
+                                      {"CONVERSIONS": SINE_CONVERSIONS, "SINE_CYCLES": SINE_CYCLES,
+                                       "SINE_AMPLITUDE": SINE_AMPLITUDE, "SEED": SINE_SEED})
+            sndr = spectrum.sndr_db(sine_codes, SINE_CYCLES)
+    except (BenchError, MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    differences = []
+    for number, ((vin, _, transistor_code, ideal), model_code) in enumerate(zip(rows, model_codes), start=1):
+        differences.append(abs(int(model_code) - transistor_code))
+        print(f"# conversion {number}: vin {vin:.4f} V, ideal {ideal}, transistors {transistor_code}, "
+              f"model {model_code}")
+
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    print(f"transistor_power_nw = {figures['power_nw']:.6g}")
+    print(f"model_power_nw = {model_power:.6g}")
+    print(f"transistor_error_lsb = {figures['max_error_lsb']}")
+    print(f"max_diff_lsb = {max(differences)}")
+    if sndr is not None:
+        print(f"sndr_db = {sndr:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
