@@ -101,6 +101,19 @@ signoff: cosim layout
 	wait $$core || status=1; \
 	echo; cat build/signoff_core.log; exit $$status
 
+# the datasheet's tables and plots from a whole run of the models' configuration
+RUN ?= build/signoff/pitch_lift
+PLOTS_VENV := build/plots-venv
+
+$(PLOTS_VENV)/bin/python: doc/requirements.txt
+	$(PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet -r doc/requirements.txt
+
+datasheet: $(PLOTS_VENV)/bin/python
+	test -n "$(RUN_NAME)" || { echo "name the run: make datasheet RUN_NAME='...'" >&2; exit 1; }
+	$(PLOTS_VENV)/bin/python doc/plots.py --run $(RUN) --run-name "$(RUN_NAME)"
+	$(PYTHON) doc/characteristics.py --run $(RUN) --run-name "$(RUN_NAME)"
+
 # the project's test command: measurement and logic tests, the core's rules, then the whole sign-off
 check: test rules signoff
 

@@ -5,7 +5,10 @@ core decision on a small input after a preset cycle of the other sign
 .param vcm=0.5 vid=0.002
 .param vpre={vid >= 0 ? -0.05 : 0.05}
 .param tpre=250u tmeas=312.5u thalf=31.25u tedge=5n
-.csparam vdd_c={vdd} vid_c={vid} tmeas_c={tmeas}
+* maximum timestep of 40 ns, 20 ns at the fast corner's 1.1 V, where longer steps stopped
+* ngspice at the latch's decision (1 of 15 offset samples at 40 ns, 4 of 15 at 50 ns)
+.param tmax={vdd > 1.05 ? 20n : 40n}
+.csparam vdd_c={vdd} vid_c={vid} tmeas_c={tmeas} tmax_c={tmax}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed
 * the reference settles within about 130 us at the slow corner, well before the preset cycle
@@ -36,7 +39,7 @@ set num_threads=1
 save v(CMP) v(CMP_CLKB) v(xdut.VAAB) v(xdut.RELEASE) v(xdut.SHIFTP) v(xdut.SHIFTN)
 + v(xdut.xcomparator.LATCHP) v(xdut.xcomparator.LATCHN) v(xdut.xcomparator.TAIL) i(vdd)
 let tstop = tmeas_c + 33.5e-6
-tran 10n $&tstop 0 20n uic
+tran 10n $&tstop 0 $&tmax_c uic
 
 let vdd_v = vdd_c
 let tmeas = tmeas_c

@@ -4,7 +4,10 @@ core input offset by binary search on the decision, a preset cycle of the other 
 
 .param vcm=0.5
 .param tfirst=250u tperiod=62.5u thalf=31.25u tedge=5n
-.csparam vdd_c={vdd} vcm_c={vcm} tfirst_c={tfirst} tperiod_c={tperiod}
+* maximum timestep of 40 ns, 20 ns at the fast corner's 1.1 V, where longer steps stopped
+* ngspice at the latch's decision (1 of 15 offset samples at 40 ns, 4 of 15 at 50 ns)
+.param tmax={vdd > 1.05 ? 20n : 40n}
+.csparam vdd_c={vdd} vcm_c={vcm} tfirst_c={tfirst} tperiod_c={tperiod} tmax_c={tmax}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed
 * the reference settles within about 130 us at the slow corner, well before the first step
@@ -42,7 +45,7 @@ let steps = 8
 let tstop = tfirst_c + 2*steps*tperiod_c
 let tnext = tfirst_c - 20e-6
 stop when time > $&tnext
-tran 20n $&tstop 0 20n uic
+tran $&tmax_c $&tstop 0 $&tmax_c uic
 
 while step lt steps
   let middle = (low + high)/2

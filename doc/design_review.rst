@@ -61,7 +61,9 @@ names that part, and the part stands in ``signoff/pending``.
      - The wake-up wait ends in a cycle 15, so HIZ is high before the first
        sample.
      - ``first_code`` at every corner (``conversion``); ``codes_typical``.
-       The logic bench assertion waits for the logic bench.
+       The logic bench (``logic_bench``) fails whenever SMP_CLKB is low with
+       HIZ not high, from the first sample on, over a 600-code ramp and 20
+       random starts.
    * - R6
      - VCM cannot restore the plates after enable or after a 0.9 to 0.1 V step.
      - high
@@ -74,14 +76,22 @@ names that part, and the part stands in ``signoff/pending``.
      - medium
      - EN low resets sar_ctrl asynchronously, with a synchronised release.
      - ``tests/test_sar_ctrl.py`` runs sar_ctrl in Icarus with EN falling in
-       cycles 7, 8 and 9, early and late in each. The whole-circuit run with
-       EN falling during a conversion is not built yet.
+       cycles 7, 8 and 9, early and late in each, and the logic bench
+       (``logic_bench``) cuts a conversion in each of those cycles with the
+       model as the analog part. On transistors, ``enable_cut`` lets EN fall
+       in cycle 8 of the first conversion and rise 180 us later: the rows
+       ``enable_cut_drdy`` (no DRDY from the cut conversion) and
+       ``enable_cut_code`` (the next code within 1 LSB) hold it at tt.
    * - R8
      - One unit missing from the 128-unit group cannot fail model_agreement.
      - high
      - The planted dac fault swaps the drive lines of the 64-unit and
        128-unit groups.
-     - Waits for the model and the fault.
+     - The dac fault (``tests/faults/dac_swapped_groups.patch``) is caught
+       by ``model_agreement`` in the faults check of
+       ``signoff/pitch_lift.toml``: the transistors' codes move by 64 LSB for
+       inputs between a quarter and three quarters of VREF, while the model
+       keeps its binary weights.
    * - R9
      - A comparator fault planted only in the schematic is not seen once the
        decision rows simulate the extracted core.
@@ -122,9 +132,10 @@ names that part, and the part stands in ``signoff/pending``.
        with EN high, then apply one EN pulse: DRDY must first rise on the
        18th falling clock edge after EN rises, with the code that the
        comparator stand-in decided, and the sampling clock must never fall
-       with HIZ low. The logic bench around the model, which is to start the
-       same way, is not built yet. ``ref_startup`` keeps its supply ramp with
-       EN high.
+       with HIZ low. The logic bench (``logic_bench``) starts 20 times from
+       random register values (fixed seeds) with the model as the analog
+       part, applies one EN pulse and checks every code, DRDY and HIZ after
+       it. ``ref_startup`` keeps its supply ramp with EN high.
    * - S2
      - At ss, 0.9 V, 0 C an NMOS follower with its gate at most at VDD can
        source 100 nA only below about 0.2 V, so after a 0.9 to 0.1 V step the
@@ -143,7 +154,9 @@ names that part, and the part stands in ``signoff/pending``.
      - Every logic node of the comparator and the release stage carries the
        gate of a 1u/1u NMOS, which the schematic and the layout both hold.
        The release stage's bypass device is 16 um long (see the design
-       failures), and the offset bench keeps a 20 ns maximum step.
+       failures). The offset and decision benches take a 40 ns maximum step,
+       and 20 ns at the fast corner, where longer steps stopped the simulator
+       (design failures, CI over its CPU budget).
      - ``offset`` on the extracted core, 100 samples at tt (seeds 1 to 100,
        commit 9c00211): 1.79 mV sigma, none stopped.
        ``decision`` at every corner, 6 runs each in both configurations,
@@ -156,8 +169,12 @@ names that part, and the part stands in ``signoff/pending``.
      - A fixture of the shifter and pair with the rail, bias and latch
        outputs held by sources at their release values; the model's
        agreement run sets its noise to zero.
-     - Waits for the noise estimate and the model (``signoff/pending``:
-       comparator_noise, model).
+     - ``benches/noise.sp`` holds the schematic shifter and latch with VAAB,
+       the latch outputs and the bias at the release values, which the model
+       bench takes from its decision deck at the same corner and prints
+       beside the figure. The project row ``comparator_noise`` holds the
+       estimate to 500 uV at every corner. The model's agreement run has no
+       noise and ``model_agreement`` is met on a clean copy.
    * - R14
      - The dac fault's rerun of the model bench lengthens CI past its aim.
      - medium

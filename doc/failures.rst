@@ -133,9 +133,9 @@ To shorten the offset bench, its maximum timestep was raised from 20 ns to
 range, because decisions were lost. At 40 ns every sample gave the figure of
 the 20 ns run within one step of the search (0.06 mV), but sample 1 of the
 fast corner stopped the simulator at its first decision (see the last note),
-so the bench keeps 20 ns. To pay for it, the search now takes 8 steps over
-plus and minus 15 mV (0.12 mV resolution) instead of 10 over 30 mV, which is
-more than seven standard deviations of the offset at every corner.
+so the bench kept 20 ns, and the search was cut to 8 steps over plus and minus
+15 mV (0.12 mV resolution) instead of 10 over 30 mV, which is more than seven
+standard deviations of the offset at every corner.
 
 Release snap stopped the whole-circuit run
 ------------------------------------------
@@ -170,3 +170,22 @@ the clean-clone CI run of commit 9c00211 none did. The cause inside the
 simulator was not found, and the hazard stays for decks that change. The
 decision bench ran 432 cycles at ff_1v1_70c with the clock phase and the input
 moved, and none stopped.
+
+CI over its CPU budget with the model bench
+-------------------------------------------
+
+With the model bench (block decks and the sixteen-input conversion at each
+corner) and the dac fault, which reruns that bench at every corner, the
+clean-clone CI run of commit 019ec5d took 181 CPU-minutes against 150, and
+26 minutes on 8 cores. The offset samples alone took about 89 minutes of run
+time, forced by their 20 ns maximum step. The offset and decision decks now
+take 40 ns at tt and ss and keep 20 ns at the fast corner's 1.1 V. With every
+sample and decision of the offset and decision rows run at 40 ns, the offset
+sigma at tt moved from 2.034 to 2.036 mV, the slow corner's stayed at
+1.704 mV, decision times moved by less than 10 ns, and none stopped at tt or
+ss, but sample 1 at ff stopped at its first decision. At 50 ns, 4 of the 15
+samples at ff stopped, while tt and ss again ran through. The same sample at
+ff ran through at 20, 30, 35 and 50 ns, and at 40 ns with a tighter truncation
+tolerance, so the stops depend on the exact sequence of steps rather than on a
+limit of the circuit.
+

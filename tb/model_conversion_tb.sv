@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// sar_ctrl with the real-number model, driven like the conversion deck
-// +inputs=FILE holds one input voltage a conversion, changed after each drdy as the deck does;
-// SINE_CYCLES above zero drives a sine instead, sampled coherently over CONVERSIONS codes
 module model_conversion_tb #(
     parameter real   OFFSET_V    = 0.0,
     parameter real   NOISE_V     = 0.0,
@@ -82,6 +79,7 @@ module model_conversion_tb #(
     idd_last = 0.0;
     ready_count = 0;
 
+    // one input voltage a conversion, changed after each drdy as the conversion deck does
     if (SINE_CYCLES == 0) begin
       if (!$value$plusargs("inputs=%s", path)) $fatal(1, "no +inputs=FILE");
       inputs_file = $fopen(path, "r");

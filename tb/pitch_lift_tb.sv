@@ -7,7 +7,7 @@ module pitch_lift_tb;
   localparam real SUPPLY_V = 1.0;
   localparam real LSB_V = SUPPLY_V / 256.0;
 
-  // README, Pins: the first code on the 18th falling edge after EN rises, then one every 16 clocks
+  // the first code on the 18th falling edge after EN rises, then one every 16 clocks
   localparam int FIRST_CODE_EDGE = 18;
   localparam int CONVERSION_CLOCKS = 16;
 

@@ -95,28 +95,42 @@ distance (LU.b) and the wide-metal spacing rules on the GDS by itself.
 | analog/ | one SPICE subcircuit a block: reference, booster, shifter, comparator, core, dac, and the top level pitch_lift |
 | layout/ | the Magic script of the core, the rule measurements and the layout plot |
 | rtl/ | sar_ctrl in SystemVerilog |
-| tb/ | the d_cosim wrapper of sar_ctrl, the enable test and the random-start test (Icarus) |
-| benches/ | ngspice decks of the sign-off benches, and the configurations of the crossing and offset records |
+| model/ | the real-number model of the analog top level in SystemVerilog |
+| tb/ | the d_cosim wrapper of sar_ctrl, the Icarus tests of sar_ctrl (enable, random start, reset), the self-checking logic bench around the model, and the model's conversion testbench |
+| flow/ | the stock OpenROAD flow configuration of sar_ctrl, its constraints and its run script |
+| benches/ | ngspice decks of the sign-off benches, the model bench, and the configurations of the crossing and offset records |
 | measure/ | measurements of the benches (Python with NumPy) |
 | tests/ | pytest cases; synthetic inputs in tests/cases/ with their generators, deliberate-bug patches in tests/faults/ |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
-| doc/ | design review table, design failure notes, crossing record and the layout plot |
+| doc/ | datasheet, design review table, design failure notes, crossing record, plots and their generators |
 
 ## Tools
 
 The sign-off is `signoff`, a tool this project needs and does not contain. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
-The checks also need ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Magic, Python 3 with NumPy,
-pytest and the `klayout` module, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The checks also need ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Magic, the OpenROAD flow
+scripts under `$FLOW_HOME` with their ihp-sg13g2 platform, Python 3 with NumPy, pytest and the `klayout` module,
+and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 A typical conversion (sixteen inputs at tt, 1.0 V, 27 C, about 4 minutes on one thread):
 
     make conversion
 
-The tests (pytest, the rule measurements on the core, then both sign-off configurations; about 20 minutes on 8 cores):
+The model against the transistors at one corner (`CORNER=ss_0v9_0c` for another), the logic bench with the reset
+test, and the logic flow:
+
+    make model
+    make logic
+    make flow
+
+The tests (pytest, the rule measurements on the core, then both sign-off configurations side by side;
+RUNTIME_PLACEHOLDER):
 
     make check
 
 Records that CI does not run: `make crossings` (each block's shortest bench at seven crossings of process, supply,
 temperature and passives, written to doc/crossings.rst), `make conversion-shifted` (the conversion at ss_0v9_0c
 with four input sets), and `make offset-shifter-sources` (offset with mismatch on the shifter current sources alone).
+`make datasheet RUN_NAME='...'` writes the datasheet's tables and plots from a whole run of
+`signoff/pitch_lift.toml` in `build/signoff/pitch_lift`; it installs matplotlib from doc/requirements.txt into a
+virtual environment under build/.
