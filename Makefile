@@ -92,14 +92,10 @@ offset-shifter-sources: layout
 	$(PYTHON) benches/shifter_sources.py
 	signoff sim benches/shifter_sources.toml offset --corner tt_1v0_27c
 
-# both configurations side by side; the core's report is printed once the models' run ends
+# one configuration after the other, so that their runs do not share the cores
 signoff: cosim layout
-	mkdir -p build
-	status=0; \
-	signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
-	signoff run signoff/pitch_lift.toml || status=1; \
-	wait $$core || status=1; \
-	echo; cat build/signoff_core.log; exit $$status
+	status=0; for config in signoff/core.toml signoff/pitch_lift.toml; do \
+		signoff run $$config || status=1; done; exit $$status
 
 # the datasheet's tables and plots from a whole run of the models' configuration
 RUN ?= build/signoff/pitch_lift

@@ -14,6 +14,8 @@ from measure import conversion, spectrum  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 
 INPUTS = 16
+OFFSET_STEPS = 5
+OFFSET_SPAN = 0.002
 
 # slow sine for the model's spectrum: a prime number of periods in 1024 conversions
 SINE_CONVERSIONS = 1024
@@ -117,7 +119,11 @@ def block_decks():
     """Offset, decision, noise, wake-up and current decks, one after another on one core."""
     parameters = {}
 
-    _, offset = run_deck("offset", "benches/offset.sp", {"vcm": 0.5}, ["vos_mv"])
+    # without mismatch the offset is a fraction of a millivolt, so a short search serves
+    _, offset = run_deck("offset", "benches/offset.sp",
+                         {"vcm": 0.5, "search_steps": OFFSET_STEPS, "search_span": OFFSET_SPAN}, ["vos_mv"])
+    if abs(offset["vos_mv"]) >= 1e3 * OFFSET_SPAN * (1 - 2.0 ** -OFFSET_STEPS) - 1e-6:
+        raise BenchError(f"offset {offset['vos_mv']} mV at the edge of the search range")
     parameters["offset_mv"] = offset["vos_mv"]
 
     delays = []

@@ -3,11 +3,13 @@ core input offset by binary search on the decision, a preset cycle of the other 
 .include ../analog/core.spice
 
 .param vcm=0.5
+.param search_steps=8 search_span=15m
 .param tfirst=250u tperiod=62.5u thalf=31.25u tedge=5n
-* maximum timestep of 40 ns, 20 ns at the fast corner's 1.1 V, where longer steps stopped
+* maximum timestep of 40 ns, 30 ns at the fast corner's 1.1 V, where longer steps stopped
 * ngspice at the latch's decision (1 of 15 offset samples at 40 ns, 4 of 15 at 50 ns)
-.param tmax={vdd > 1.05 ? 20n : 40n}
+.param tmax={vdd > 1.05 ? 30n : 40n}
 .csparam vdd_c={vdd} vcm_c={vcm} tfirst_c={tfirst} tperiod_c={tperiod} tmax_c={tmax}
+.csparam steps_c={search_steps} span_c={search_span}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed
 * the reference settles within about 130 us at the slow corner, well before the first step
@@ -38,10 +40,10 @@ set num_threads=1
 save v(CMP)
 
 * step k presets in period 2k and decides in period 2k+1; inputs move 20 us before each boost
-let low = -0.015
-let high = 0.015
+let low = -span_c
+let high = span_c
 let step = 0
-let steps = 8
+let steps = steps_c
 let tstop = tfirst_c + 2*steps*tperiod_c
 let tnext = tfirst_c - 20e-6
 stop when time > $&tnext

@@ -178,14 +178,22 @@ With the model bench (block decks and the sixteen-input conversion at each
 corner) and the dac fault, which reruns that bench at every corner, the
 clean-clone CI run of commit 019ec5d took 181 CPU-minutes against 150, and
 26 minutes on 8 cores. The offset samples alone took about 89 minutes of run
-time, forced by their 20 ns maximum step. The offset and decision decks now
-take 40 ns at tt and ss and keep 20 ns at the fast corner's 1.1 V. With every
-sample and decision of the offset and decision rows run at 40 ns, the offset
-sigma at tt moved from 2.034 to 2.036 mV, the slow corner's stayed at
-1.704 mV, decision times moved by less than 10 ns, and none stopped at tt or
+time, forced by their 20 ns maximum step.
+
+With every sample and decision of the offset and decision rows run at 40 ns,
+the offset sigma at tt moved from 2.034 to 2.036 mV, the slow corner's stayed
+at 1.704 mV, decision times moved by less than 10 ns, and none stopped at tt or
 ss, but sample 1 at ff stopped at its first decision. At 50 ns, 4 of the 15
 samples at ff stopped, while tt and ss again ran through. The same sample at
 ff ran through at 20, 30, 35 and 50 ns, and at 40 ns with a tighter truncation
 tolerance, so the stops depend on the exact sequence of steps rather than on a
-limit of the circuit.
+limit of the circuit. With 40 ns at tt and ss and 20 ns kept at ff, and both
+configurations run side by side, the clean-clone CI run of commit 75e17a0 still
+took 156 CPU-minutes, because sixteen runs on 8 cores slowed each of them.
 
+The offset and decision decks now take 40 ns at tt and ss and 30 ns at the
+fast corner's 1.1 V, where the 15 offset samples and the six decisions all ran
+through at 30 ns with the offset sigma unchanged (1.700 mV). The model bench
+finds the offset without mismatch, a fraction of a millivolt, by a search of 5
+steps over plus and minus 2 mV and fails when the result lies at the edge of
+that range. The two configurations run one after the other again.

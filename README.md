@@ -123,7 +123,7 @@ test, and the logic flow:
     make logic
     make flow
 
-The tests (pytest, the rule measurements on the core, then both sign-off configurations side by side;
+The tests (pytest, the rule measurements on the core, then both sign-off configurations one after the other;
 RUNTIME_PLACEHOLDER):
 
     make check
