@@ -5,9 +5,9 @@ core decision on a small input after a preset cycle of the other sign
 .param vcm=0.5 vid=0.002
 .param vpre={vid >= 0 ? -0.05 : 0.05}
 .param tpre=250u tmeas=312.5u thalf=31.25u tedge=5n
-* maximum timestep of 40 ns, 30 ns at the fast corner's 1.1 V, where longer steps stopped
-* ngspice at the latch's decision (1 of 15 offset samples at 40 ns, 4 of 15 at 50 ns)
-.param tmax={vdd > 1.05 ? 30n : 40n}
+* maximum timestep of 40 ns, 20 ns at the fast corner's 1.1 V, where longer steps stopped
+* ngspice at the latch's decision (1 of 15 offset samples at 30 ns and at 40 ns, 4 of 15 at 50 ns)
+.param tmax={vdd > 1.05 ? 20n : 40n}
 .csparam vdd_c={vdd} vid_c={vid} tmeas_c={tmeas} tmax_c={tmax}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed

@@ -5,9 +5,9 @@ core input offset by binary search on the decision, a preset cycle of the other 
 .param vcm=0.5
 .param search_steps=8 search_span=15m
 .param tfirst=250u tperiod=62.5u thalf=31.25u tedge=5n
-* maximum timestep of 40 ns, 30 ns at the fast corner's 1.1 V, where longer steps stopped
-* ngspice at the latch's decision (1 of 15 offset samples at 40 ns, 4 of 15 at 50 ns)
-.param tmax={vdd > 1.05 ? 30n : 40n}
+* maximum timestep of 40 ns, 20 ns at the fast corner's 1.1 V, where longer steps stopped
+* ngspice at the latch's decision (1 of 15 offset samples at 30 ns and at 40 ns, 4 of 15 at 50 ns)
+.param tmax={vdd > 1.05 ? 20n : 40n}
 .csparam vdd_c={vdd} vcm_c={vcm} tfirst_c={tfirst} tperiod_c={tperiod} tmax_c={tmax}
 .csparam steps_c={search_steps} span_c={search_span}
 

@@ -157,8 +157,9 @@ names that part, and the part stands in ``signoff/pending``.
        failures). The offset and decision benches take a 40 ns maximum step,
        and 20 ns at the fast corner, where longer steps stopped the simulator
        (design failures, CI over its CPU budget).
-     - ``offset`` on the extracted core, 100 samples at tt (seeds 1 to 100,
-       commit 9c00211): 1.79 mV sigma, none stopped.
+     - ``offset`` on the extracted core, 100 samples at tt (seeds 1 to 100):
+       1.79 mV sigma and none stopped, both at the 20 ns step (commit
+       9c00211) and at the 40 ns step (commit 75e17a0).
        ``decision`` at every corner, 6 runs each in both configurations,
        none stopped. At ff the earlier 10-step offset search stopped in 2 of
        96 samples (seeds 1 to 48, at 40 ns and at 20 ns), which the design

@@ -189,11 +189,17 @@ ff ran through at 20, 30, 35 and 50 ns, and at 40 ns with a tighter truncation
 tolerance, so the stops depend on the exact sequence of steps rather than on a
 limit of the circuit. With 40 ns at tt and ss and 20 ns kept at ff, and both
 configurations run side by side, the clean-clone CI run of commit 75e17a0 still
-took 156 CPU-minutes, because sixteen runs on 8 cores slowed each of them.
+took 156 CPU-minutes, because the two configurations on 8 cores slowed each
+run (an offset sample at tt took 56 s, against 47 s in a run of one
+configuration).
 
-The offset and decision decks now take 40 ns at tt and ss and 30 ns at the
-fast corner's 1.1 V, where the 15 offset samples and the six decisions all ran
-through at 30 ns with the offset sigma unchanged (1.700 mV). The model bench
-finds the offset without mismatch, a fraction of a millivolt, by a search of 5
-steps over plus and minus 2 mV and fails when the result lies at the edge of
-that range. The two configurations run one after the other again.
+A trial of 30 ns at the fast corner ran its 15 offset samples through in a
+scratch configuration that had lost the project's simulator options (gear
+integration, reltol of 1e-4), so it proved nothing. In the clean-clone CI run of
+commit 53b0e74, with the options, sample 4 at ff stopped at 0.82 ms, and the
+run failed. The offset and decision decks now take 40 ns at tt and ss and keep
+20 ns at the fast corner's 1.1 V, which is how both ran in the passing run of
+commit 75e17a0. The model bench finds the offset without mismatch, a fraction
+of a millivolt, by a search of 5 steps over plus and minus 2 mV and fails when
+the result lies at the edge of that range. The two configurations run one
+after the other again, so that no core carries two runs.
