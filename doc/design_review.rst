@@ -179,10 +179,16 @@ names that part, and the part stands in ``signoff/pending``.
    * - R14
      - The dac fault's rerun of the model bench lengthens CI past its aim.
      - medium
-     - The comparator and layout faults belong to ``signoff/core.toml``.
+     - The comparator and layout faults belong to ``signoff/core.toml``, and
+       the model bench runs its block decks on a second core beside the
+       conversion deck.
      - Both faults run in ``signoff/core.toml``, which ``.ci/run`` runs before
-       ``signoff/pitch_lift.toml``. The clean-clone run of commit 9c00211 took
-       19 min 19 s on 8 cores and 139 CPU-minutes (8,314 s).
+       ``signoff/pitch_lift.toml``, where the dac fault reruns the model bench
+       at every corner. The clean-clone CI run of commit bbf90bc took 21 min
+       30 s on 8 cores and 137 CPU-minutes (8,231 s, user and system time of
+       ``.ci/run``). The first run with the model bench took 181
+       CPU-minutes; the design failures (CI over its CPU budget) record how
+       it came down.
    * - R15
      - The comparator fault, widened in place, voids its own runs.
      - medium
@@ -198,7 +204,8 @@ names that part, and the part stands in ``signoff/pending``.
      - Supply and temperature crossings become rows with vdd, vref and temp
        on the nearest corner; process and passive crossings are recorded and
        listed when they fail.
-     - ``make crossings`` and its table in doc/crossings.rst (commit 9c00211):
+     - ``make crossings`` and its table in doc/crossings.rst (commit 9c00211,
+       and again at commit bbf90bc with the decision deck's longer step):
        every row met at all seven crossings and no run stopped, so no row was
        added. The boosted rail at the decision came to 1.7002 V at ff, 0.9 V,
        70 C, just above its 1.7 V budget.

@@ -43,10 +43,13 @@ own, so after a supply ramp with EN high its registers start in a random state. 
 ## Results
 
 The table is `spec/table.md` of the `signoff run signoff/pitch_lift.toml` that `.ci/run` made on a clean clone
-of commit 9c00211 (2026-12-25, verdict SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS in the same run). In
-every bench the core is its extraction from layout/core.tcl, while the reference and the dac are schematics, so
-signoff reports every row "on the schematic". The last four rows are the project's own: the budgets of the boosted
-rail, and the offset at the slow and fast corners. Rows that are not measured stand in `signoff/pending`.
+of commit bbf90bc (2026-12-25, verdict SIGNOFF PASS; `signoff/core.toml` gave SIGNOFF PASS in the same run, which
+took 21 min 30 s on 8 cores and 137 CPU-minutes). In every bench the core is its extraction from layout/core.tcl,
+while the reference and the dac are schematics, so signoff reports the rows of the SPICE benches "on the
+schematic". The model, logic and flow rows come from the project's own command benches. The rows after the flow's
+are the project's own: the budgets of the boosted rail, the offset at the slow and fast corners, the enable cut on
+transistors and the comparator noise, an estimate from .noise. The [datasheet](doc/datasheet.rst) gives the same
+run's figures as minimum, typical and maximum over the corners, the power of each block and the plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,19 +63,22 @@ rail, and the offset at the slow and fast corners. Rows that are not measured st
 | Reference current error 300 us after a 1 ms supply ramp with enable high, transistors | at most 5 | 3.2974e-05 | % | tt_1v0_27c | 1.2092e-06 | 3.2974e-05 | met on the schematic |
 | Analog current from VDD and VREF with enable low, transistors | at most 5 | 0.23339 | nA | ff_1v1_70c | 0.00151 | 0.23339 | met on the schematic |
 | Wrong decisions on a 2 mV input, common mode 0.2 to 0.8 V, extracted core | at most 0 | 0 |  | tt_1v0_27c vcm=0.2 vid=-0.002 | 0 | 0 | met on the schematic |
-| Decision time on a 2 mV input from the clock edge, common mode 0.2 to 0.8 V, extracted core | at most 30 | 21.026 | us | ss_0v9_0c vcm=0.2 vid=0.002 | 10.68 | 21.026 | met on the schematic |
-| Input offset sigma, untrimmed, typical mismatch, extracted core | at most 3 | 2.034 | mV | tt_1v0_27c vcm=0.5, sigma of 30 samples | 2.034 | 2.034 | met on the schematic |
-| Largest code difference between the model and the transistors, sixteen DC inputs | at most 1 |  | LSB |  |  |  | not measured |
-| SNDR of the model for a slow full-scale sine | at least 46 |  | dB |  |  |  | not measured (stretch) |
-| Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs still unknown after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| Routing and antenna violations of the logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Decision time on a 2 mV input from the clock edge, common mode 0.2 to 0.8 V, extracted core | at most 30 | 21.018 | us | ss_0v9_0c vcm=0.2 vid=0.002 | 10.68 | 21.018 | met on the schematic |
+| Input offset sigma, untrimmed, typical mismatch, extracted core | at most 3 | 2.0357 | mV | tt_1v0_27c vcm=0.5, sigma of 30 samples | 2.0357 | 2.0357 | met on the schematic |
+| Largest code difference between the model and the transistors, sixteen DC inputs | at most 1 | 1 | LSB | ss_0v9_0c | 0 | 1 | met on the schematic |
+| SNDR of the model for a slow full-scale sine | at least 46 | 49.48 | dB | tt_1v0_27c | 49.48 | 49.48 | met on the schematic (stretch) |
+| Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
+| Outputs still unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
+| Routing and antenna violations of the logic after the stock OpenROAD flow | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 998.57 | ns | tt_1v0_27c | 998.57 | 998.57 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1055 | ns | tt_1v0_27c | 0.1055 | 0.1055 | met |
 | Boosted rail at the decision, 15 us after each boost, lowest of eight boosts, transistors (project budget) | at least 1.7 | 1.7574 | V | ss_0v9_0c | 1.7574 | 2.0823 | met on the schematic |
 | Highest boosted rail over eight boosts, transistors (project reliability budget) | at most 2.2 | 2.1841 | V | ff_1v1_70c | 1.7915 | 2.1841 | met on the schematic |
 | Input offset sigma, untrimmed, typical mismatch, extracted core, slow corner (project row) | at most 3 | 1.7044 | mV | ss_0v9_0c vcm=0.5, sigma of 15 samples | 1.7044 | 1.7044 | met on the schematic |
 | Input offset sigma, untrimmed, typical mismatch, extracted core, fast corner (project row) | at most 3 | 1.7004 | mV | ff_1v1_70c vcm=0.5, sigma of 15 samples | 1.7004 | 1.7004 | met on the schematic |
+| DRDY pulses from a conversion cut by enable falling in cycle 8, transistors (project row) | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met on the schematic |
+| Code error of the first conversion after enable returns, transistors (project row) | at most 1 | 0 | LSB | tt_1v0_27c | 0 | 0 | met on the schematic |
+| Comparator input-referred rms noise, an estimate from .noise on the schematic shifter and latch at the corner's release values (project budget) | at most 500 | 192.99 | uV | ff_1v1_70c | 148.07 | 192.99 | met on the schematic |
 
 ## Layout
 
@@ -124,7 +130,7 @@ test, and the logic flow:
     make flow
 
 The tests (pytest, the rule measurements on the core, then both sign-off configurations one after the other;
-RUNTIME_PLACEHOLDER):
+about 22 minutes and 137 CPU-minutes on 8 cores):
 
     make check
 
