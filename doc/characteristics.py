@@ -114,13 +114,13 @@ def characteristics(values):
             if row not in values:
                 raise TableError(f"no row {row} in the run's values")
             for corner, entries in values[row].items():
-                worst = min if name in MINIMUM_ROWS else max
-                by_corner.setdefault(corner, []).append(worst(value for value, _ in entries))
+                by_corner.setdefault(corner, []).extend(value for value, _ in entries)
                 unit = entries[0][1]
         everything = [value for corner_values in by_corner.values() for value in corner_values]
+        worst = min if name in MINIMUM_ROWS else max
         typical = by_corner.get(TYPICAL)
         rows.append([parameter, condition, number(min(everything)),
-                     number(max(typical)) if typical else "", number(max(everything)), unit, source])
+                     number(worst(typical)) if typical else "", number(max(everything)), unit, source])
     return table(["Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Source"], rows,
                  [20, 26, 8, 8, 8, 6, 24])
 
