@@ -186,7 +186,8 @@ names that part, and the part stands in ``signoff/pending``.
        ``signoff/pitch_lift.toml``, where the dac fault reruns the model bench
        at every corner. The clean-clone CI run of commit bbf90bc took 21 min
        30 s on 8 cores and 137 CPU-minutes (8,231 s, user and system time of
-       ``.ci/run``). The first run with the model bench took 181
+       ``.ci/run``), and that of commit ce5fcec, which changed only documents,
+       22 min 35 s and 143 CPU-minutes (8,567 s). The first run with the model bench took 181
        CPU-minutes; the design failures (CI over its CPU budget) record how
        it came down.
    * - R15

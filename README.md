@@ -130,7 +130,7 @@ test, and the logic flow:
     make flow
 
 The tests (pytest, the rule measurements on the core, then both sign-off configurations one after the other;
-about 22 minutes and 137 CPU-minutes on 8 cores):
+about 22 minutes and 137 to 143 CPU-minutes on 8 cores):
 
     make check
 
