@@ -24,7 +24,7 @@ SINE_AMPLITUDE = 0.48
 SINE_SEED = 7
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|\berror:", re.IGNORECASE)
+FAILURE = re.compile(r"timestep too small|simulation(\(s\))? aborted|^\s*error\b|\berror:", re.IGNORECASE)
 
 
 class BenchError(Exception):
