@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
@@ -15,6 +17,11 @@ from measure.waveform import MeasureError, read_table  # noqa: E402
 
 INPUTS = 16
 OFFSET_STEPS = 5
+
+# the transistor conversion is stopped at the first code further than this from the model's
+# code for the same input; the largest difference can then only grow, so nothing is hidden
+# from a row that allows less, and a broken array costs a conversion, not sixteen
+STOP_LSB = 4
 OFFSET_SPAN = 0.002
 
 # slow sine for the model's spectrum: a prime number of periods in 1024 conversions
@@ -24,6 +31,8 @@ SINE_AMPLITUDE = 0.48
 SINE_SEED = 7
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+CODE = re.compile(r"^sar_ctrl dout (\d+)\s*$")
+INPUT_LEVEL = re.compile(r"\{([0-9.]+)\+shift\}")
 FAILURE = re.compile(r"timestep too small|simulation(\(s\))? aborted|^\s*error\b|\berror:", re.IGNORECASE)
 
 
@@ -87,7 +96,9 @@ def build_deck(source, folder, params, names, extracted):
     return path
 
 
-def run_deck(name, source, params=None, required=()):
+def run_deck(name, source, params=None, required=(), watch=None):
+    """Runs one deck; watch, if given, sees each line of the log as ngspice writes it and
+    stops the run by returning true. A stopped run gives no figures."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -96,13 +107,27 @@ def run_deck(name, source, params=None, required=()):
     deck = build_deck(ROOT / source, folder, params or {}, names, extracted)
 
     log = folder / "run.log"
+    stopped = False
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, check=False)
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   errors="replace")
+        for line in process.stdout:
+            handle.write(line)
+            if watch is not None and watch(line):
+                stopped = True
+                process.kill()
+                break
+        process.stdout.close()
+        returncode = process.wait()
+        if stopped:
+            handle.write(f"\n# stopped by the model bench: {watch.reason()}\n")
     text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}, {failed[:3]} (see {log})")
+    if failed or (returncode != 0 and not stopped):
+        raise BenchError(f"{name}: ngspice exit {returncode}, {failed[:3]} (see {log})")
+    if stopped:
+        return folder, None
 
     figures = {}
     for line in text.splitlines():
@@ -115,8 +140,43 @@ def run_deck(name, source, params=None, required=()):
     return folder, figures
 
 
-def block_decks():
-    """Offset, decision, noise, wake-up and current decks, one after another on one core."""
+class CodeWatch:
+    """Reads each code that sar_ctrl publishes during the transistor conversion and asks for
+    a stop at the first one more than STOP_LSB from the model's code for the same input."""
+
+    def __init__(self, expected):
+        self.expected = list(expected)
+        self.codes = []
+
+    def __call__(self, line):
+        match = CODE.match(line)
+        if match is None:
+            return False
+        self.codes.append(int(match.group(1)))
+        number = len(self.codes) - 1
+        return number < len(self.expected) and abs(self.codes[-1] - self.expected[number]) > STOP_LSB
+
+    def reason(self):
+        number = len(self.codes)
+        return (f"conversion {number} gave code {self.codes[-1]}, the model {self.expected[number - 1]}, "
+                f"more than {STOP_LSB} LSB apart")
+
+
+def deck_inputs(source):
+    """The input levels of the conversion deck, in the order in which it applies them."""
+    levels = []
+    for line in source.read_text().splitlines():
+        for match in INPUT_LEVEL.finditer(line):
+            value = float(match.group(1))
+            if not levels or levels[-1] != value:
+                levels.append(value)
+    if len(levels) != INPUTS:
+        raise BenchError(f"{source}: {len(levels)} input levels, expected {INPUTS}")
+    return levels
+
+
+def comparator_decks():
+    """Offset and the two decision decks, one after another on one core."""
     parameters = {}
 
     # without mismatch the offset is a fraction of a millivolt, so a short search serves
@@ -138,18 +198,16 @@ def block_decks():
         if vid > 0:
             release = decision
     parameters["decision_us"] = max(delays)
-
-    _, noise = run_deck("noise", "benches/noise.sp",
-                        {"vaab": release["vaab_release_v"], "latch_p": release["latch_p_release_v"],
-                         "latch_n": release["latch_n_release_v"], "vcm": 0.5,
-                         "tint": release["tsplit"] - release["trel"]},
-                        ["noise_uv"])
-    parameters["noise_uv"] = noise["noise_uv"]
     parameters["vaab_release_v"] = release["vaab_release_v"]
     parameters["latch_p_release_v"] = release["latch_p_release_v"]
     parameters["latch_n_release_v"] = release["latch_n_release_v"]
     parameters["integration_us"] = (release["tsplit"] - release["trel"]) * 1e6
+    return parameters
 
+
+def supply_decks():
+    """Wake-up and current decks, one after another on the second core."""
+    parameters = {}
     _, wakeup = run_deck("wakeup", "benches/wakeup.sp", {}, ["settle_us"])
     parameters["wakeup_us"] = wakeup["settle_us"]
 
@@ -160,8 +218,31 @@ def block_decks():
     return parameters
 
 
-def transistor_conversion():
-    folder, _ = run_deck("conversion", "benches/conversion.sp")
+def noise_deck(parameters):
+    """The noise estimate at the release values of the decision deck."""
+    _, noise = run_deck("noise", "benches/noise.sp",
+                        {"vaab": parameters["vaab_release_v"], "latch_p": parameters["latch_p_release_v"],
+                         "latch_n": parameters["latch_n_release_v"], "vcm": 0.5,
+                         "tint": parameters["integration_us"] * 1e-6},
+                        ["noise_uv"])
+    return noise["noise_uv"]
+
+
+def noise_and_sine(parameters, supply):
+    """The noise deck, then at tt the model's sine with that noise; None where no sine is run."""
+    noise_uv = noise_deck(parameters)
+    if os.environ.get("SIGNOFF_PROCESS") != "tt":
+        return noise_uv, None
+    codes, _ = run_model("model_sine", parameters, supply, noise_uv * 1e-6,
+                         {"CONVERSIONS": SINE_CONVERSIONS, "SINE_CYCLES": SINE_CYCLES,
+                          "SINE_AMPLITUDE": SINE_AMPLITUDE, "SEED": SINE_SEED})
+    return noise_uv, spectrum.sndr_db(codes, SINE_CYCLES)
+
+
+def transistor_conversion(watch):
+    folder, figures = run_deck("conversion", "benches/conversion.sp", watch=watch)
+    if figures is None:
+        return None, None
     figures, rows = conversion.measure(read_table(folder / "conversion.dat", conversion.COLUMNS), INPUTS)
     return figures, rows
 
@@ -205,43 +286,64 @@ def run_model(name, parameters, supply, noise_v, extra, inputs=None):
 
 def main():
     supply = float(os.environ["SIGNOFF_VDD"])
+    try:
+        inputs = deck_inputs(ROOT / "benches/conversion.sp")
+    except BenchError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        conversion_job = pool.submit(transistor_conversion)
-        blocks_job = pool.submit(block_decks)
         try:
-            parameters = blocks_job.result()
-            figures, rows = conversion_job.result()
+            supply_job = pool.submit(supply_decks)
+            parameters = comparator_decks()
+            parameters.update(supply_job.result())
+
+            # the model first, on the deck's own input levels; the transistors run after it,
+            # watched code by code; the transistors are silent in transient, so no noise here
+            model_codes, model_power = run_model("model", parameters, supply, 0.0, {"CONVERSIONS": INPUTS},
+                                                 inputs)
+            if len(model_codes) != INPUTS:
+                raise BenchError(f"the model gave {len(model_codes)} codes, expected {INPUTS}")
+            noise_job = pool.submit(noise_and_sine, parameters, supply)
+            watch = CodeWatch(model_codes)
+            figures, rows = transistor_conversion(watch)
+            parameters["noise_uv"], sndr = noise_job.result()
         except (BenchError, MeasureError) as error:
             print(f"model bench failed: {error}", file=sys.stderr)
             return 1
 
-    inputs = [vin for vin, _, _, _ in rows]
-    try:
-        # the transistors are silent in transient, so the agreement run has no noise
-        model_codes, model_power = run_model("model", parameters, supply, 0.0, {"CONVERSIONS": INPUTS}, inputs)
-        if len(model_codes) != INPUTS:
-            raise BenchError(f"the model gave {len(model_codes)} codes, expected {INPUTS}")
-        sndr = None
-        if os.environ.get("SIGNOFF_PROCESS") == "tt":
-            sine_codes, _ = run_model("model_sine", parameters, supply, parameters["noise_uv"] * 1e-6,
-                                      {"CONVERSIONS": SINE_CONVERSIONS, "SINE_CYCLES": SINE_CYCLES,
-                                       "SINE_AMPLITUDE": SINE_AMPLITUDE, "SEED": SINE_SEED})
-            sndr = spectrum.sndr_db(sine_codes, SINE_CYCLES)
-    except (BenchError, MeasureError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
+    if rows is not None:
+        # a whole conversion: the codes read as they came must be the codes of the waveform,
+        # and the levels held on the array must be the levels that the model was given
+        measured = [code for _, _, code, _ in rows]
+        if watch.codes != measured:
+            print(f"model bench failed: codes read during the run {watch.codes} differ from the "
+                  f"waveform's {measured}", file=sys.stderr)
+            return 1
+        for vin, (held, _, _, _) in zip(inputs, rows):
+            if abs(held - vin) > 1e-4:
+                print(f"model bench failed: input held at {held:.6f} V, the deck's level is {vin:.6f} V",
+                      file=sys.stderr)
+                return 1
 
     differences = []
-    for number, ((vin, _, transistor_code, ideal), model_code) in enumerate(zip(rows, model_codes), start=1):
+    ideal = conversion.ideal_codes(np.array(inputs), float(os.environ["SIGNOFF_VREF"]))
+    for number, (vin, transistor_code, model_code) in enumerate(zip(inputs, watch.codes, model_codes), start=1):
         differences.append(abs(int(model_code) - transistor_code))
-        print(f"# conversion {number}: vin {vin:.4f} V, ideal {ideal}, transistors {transistor_code}, "
+        print(f"# conversion {number}: vin {vin:.4f} V, ideal {ideal[number - 1]}, transistors {transistor_code}, "
               f"model {model_code}")
+    if rows is None:
+        print(f"# the transistor conversion was stopped after conversion {len(watch.codes)} of {INPUTS}: "
+              f"{watch.reason()}; max_diff_lsb is the largest difference over the conversions run, "
+              f"so the figure of all {INPUTS} is at least that")
 
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
-    print(f"transistor_power_nw = {figures['power_nw']:.6g}")
+    if figures is not None:
+        print(f"transistor_power_nw = {figures['power_nw']:.6g}")
+        print(f"transistor_error_lsb = {figures['max_error_lsb']}")
     print(f"model_power_nw = {model_power:.6g}")
-    print(f"transistor_error_lsb = {figures['max_error_lsb']}")
+    print(f"conversions_compared = {len(watch.codes)}")
     print(f"max_diff_lsb = {max(differences)}")
     if sndr is not None:
         print(f"sndr_db = {sndr:.4g}")

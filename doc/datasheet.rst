@@ -259,10 +259,15 @@ returned is lost, and CMP keeps its last value, as the set-reset latch does.
      - supply current with EN high (converting) and low
      - current deck
 
-The model bench runs these decks and the sixteen-input conversion on
-transistors at the corner, then the model with sar_ctrl on the same inputs.
-The agreement run sets the noise to zero, because ngspice's devices are silent
-in transient. The spectrum run at tt includes it, with a fixed seed.
+The model bench runs these decks at the corner, then the model with sar_ctrl
+on the sixteen input levels of the conversion deck, then that deck on
+transistors. It reads each code from the log as sar_ctrl publishes it, and
+stops the transistor run at the first code more than 4 LSB from the model's,
+since the largest difference can then only grow; a whole run must give the
+same codes in its waveform as on its log, and hold the deck's levels on the
+array within 0.1 mV. The agreement run sets the noise to zero, because
+ngspice's devices are silent in transient. The spectrum run at tt includes it,
+with a fixed seed.
 
 Not characterised
 -----------------

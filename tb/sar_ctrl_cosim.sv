@@ -21,4 +21,11 @@ module sar_ctrl_cosim (
 
   assign out_bits = {cmp_clkb, smp_clkb, hiz, code, dout, drdy};
 
+  // each code on the log as it is published, flushed at once, so that a bench can read
+  // the codes while the transient runs; the outputs above do not depend on it
+  always @(posedge drdy) begin
+    $display("sar_ctrl dout %0d", dout);
+    $fflush;
+  end
+
 endmodule
