@@ -179,17 +179,20 @@ names that part, and the part stands in ``signoff/pending``.
    * - R14
      - The dac fault's rerun of the model bench lengthens CI past its aim.
      - medium
-     - The comparator and layout faults belong to ``signoff/core.toml``, and
-       the model bench runs its block decks on a second core beside the
-       conversion deck.
+     - The comparator and layout faults belong to ``signoff/core.toml``. The
+       model bench runs its block decks on two cores, then the model, then
+       the transistor conversion, which it reads code by code and stops at
+       the first code more than 4 LSB from the model's.
      - Both faults run in ``signoff/core.toml``, which ``.ci/run`` runs before
        ``signoff/pitch_lift.toml``, where the dac fault reruns the model bench
-       at every corner. The clean-clone CI run of commit bbf90bc took 21 min
-       30 s on 8 cores and 137 CPU-minutes (8,231 s, user and system time of
-       ``.ci/run``), and that of commit ce5fcec, which changed only documents,
-       22 min 35 s and 143 CPU-minutes (8,567 s). The first run with the model bench took 181
-       CPU-minutes; the design failures (CI over its CPU budget) record how
-       it came down.
+       at every corner; each of those runs stopped after its first conversion
+       (64 LSB from the model's code at tt, 57 at ss, 64 at ff), and the
+       faults check took 124 s. The clean-clone CI run of commit 6b393b9 took
+       19 min 22 s on 8 cores and 130 CPU-minutes (7,827 s, user and system
+       time of ``.ci/run``). The same benches without the stop took 137, 143
+       and 158 CPU-minutes in three clean-clone runs (commits bbf90bc,
+       ce5fcec and a97ffc3); the first run with the model bench took 181. The
+       design failures (CI over its CPU budget) record how it came down.
    * - R15
      - The comparator fault, widened in place, voids its own runs.
      - medium

@@ -203,3 +203,17 @@ commit 75e17a0. The model bench finds the offset without mismatch, a fraction
 of a millivolt, by a search of 5 steps over plus and minus 2 mV and fails when
 the result lies at the edge of that range. The two configurations run one
 after the other again, so that no core carries two runs.
+
+That run of commit bbf90bc took 137 CPU-minutes, and two more clean-clone runs
+of the same benches took 143 (ce5fcec) and 158 (a97ffc3): the machine's speed
+varied by about 15% between runs (a conversion took 325 s in the first and 408 s
+in the last), so the budget had no margin. The cause was the dac fault's rerun
+of the model bench at three corners, about 23 minutes of run time, two thirds
+of it in sixteen-input transistor conversions whose first code already missed
+by 64 LSB. The model bench now runs its block decks first, then the model on
+the conversion deck's own input levels, and only then the transistor
+conversion, which it reads code by code from sar_ctrl's lines on the log and
+stops at the first code more than 4 LSB from the model's. The signed-off decks
+are unchanged, and the clean-clone CI run of commit 6b393b9 gave the same
+figures in every row, with each of the fault's three runs stopped after one
+conversion; it took 130 CPU-minutes and 19 min 22 s.

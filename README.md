@@ -43,8 +43,8 @@ own, so after a supply ramp with EN high its registers start in a random state. 
 ## Results
 
 The table is `spec/table.md` of the `signoff run signoff/pitch_lift.toml` that `.ci/run` made on a clean clone
-of commit bbf90bc (2026-12-25, verdict SIGNOFF PASS; `signoff/core.toml` gave SIGNOFF PASS in the same run, which
-took 21 min 30 s on 8 cores and 137 CPU-minutes). In every bench the core is its extraction from layout/core.tcl,
+of commit 6b393b9 (2026-12-26, verdict SIGNOFF PASS; `signoff/core.toml` gave SIGNOFF PASS in the same run, which
+took 19 min 22 s on 8 cores and 130 CPU-minutes). In every bench the core is its extraction from layout/core.tcl,
 while the reference and the dac are schematics, so signoff reports the rows of the SPICE benches "on the
 schematic". The model, logic and flow rows come from the project's own command benches. The rows after the flow's
 are the project's own: the budgets of the boosted rail, the offset at the slow and fast corners, the enable cut on
@@ -130,7 +130,7 @@ test, and the logic flow:
     make flow
 
 The tests (pytest, the rule measurements on the core, then both sign-off configurations one after the other;
-about 22 minutes and 137 to 143 CPU-minutes on 8 cores):
+about 19 minutes and 130 CPU-minutes on 8 cores in the run above):
 
     make check
 
