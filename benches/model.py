@@ -17,12 +17,12 @@ from measure.waveform import MeasureError, read_table  # noqa: E402
 
 INPUTS = 16
 OFFSET_STEPS = 5
+OFFSET_SPAN = 0.002
 
 # the transistor conversion is stopped at the first code further than this from the model's
 # code for the same input; the largest difference can then only grow, so nothing is hidden
 # from a row that allows less, and a broken array costs a conversion, not sixteen
 STOP_LSB = 4
-OFFSET_SPAN = 0.002
 
 # slow sine for the model's spectrum: a prime number of periods in 1024 conversions
 SINE_CONVERSIONS = 1024
