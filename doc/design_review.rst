@@ -189,7 +189,9 @@ names that part, and the part stands in ``signoff/pending``.
        (64 LSB from the model's code at tt, 57 at ss, 64 at ff), and the
        faults check took 124 s. The clean-clone CI run of commit 6b393b9 took
        19 min 22 s on 8 cores and 130 CPU-minutes (7,827 s, user and system
-       time of ``.ci/run``). The same benches without the stop took 137, 143
+       time of ``.ci/run``), and that of commit a177611, which only moved a
+       constant of the model bench, 19 min 20 s and 129 CPU-minutes (7,758 s),
+       with the same table. The same benches without the stop took 137, 143
        and 158 CPU-minutes in three clean-clone runs (commits bbf90bc,
        ce5fcec and a97ffc3); the first run with the model bench took 181. The
        design failures (CI over its CPU budget) record how it came down.
