@@ -2,13 +2,12 @@
 """Writes doc/characteristics.rst from a signoff run of signoff/pitch_lift.toml."""
 
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
 
-CORNERS = ("tt_1v0_27c", "ss_0v9_0c", "ff_1v1_70c")
-TYPICAL = "tt_1v0_27c"
+from run_values import CORNERS, OFFSET_ROWS, TYPICAL, ValuesError, of_row, read
+
 SUPPLY = {"tt_1v0_27c": 1.0, "ss_0v9_0c": 0.9, "ff_1v1_70c": 1.1}
 
 EXTRACTED = "transistors, extracted core"
@@ -42,8 +41,6 @@ ROWS = [
     ("model_sndr", "SNDR", "slow sine at -0.35 dBFS, 1024 codes, tt", "model"),
 ]
 
-# the offset rows of the slow and fast corners join the typical one
-OFFSET_ROWS = ("offset_sigma", "offset_sigma_slow", "offset_sigma_fast")
 MINIMUM_ROWS = ("vaab_decision", "model_sndr")
 
 PARAMETERS = [
@@ -64,17 +61,15 @@ class TableError(Exception):
 
 
 def read_values(path):
-    if not path.is_file():
-        raise TableError(f"missing file {path}")
+    """Each row's values and units by corner, one netlist for each row."""
+    try:
+        lines = read(path)
+    except ValuesError as error:
+        raise TableError(str(error)) from None
     values = {}
-    with open(path, newline="") as handle:
-        for line in csv.DictReader(handle):
-            corner = line["where"].split()[0]
-            try:
-                value = float(line["value"])
-            except ValueError as error:
-                raise TableError(f"{path}: row {line['row']} at {line['where']}: {error}") from error
-            values.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["unit"]))
+    for row in dict.fromkeys(line[0] for line in lines):
+        for _, where, value, unit, _, _ in of_row(lines, row):
+            values.setdefault(row, {}).setdefault(where.split()[0], []).append((value, unit))
     return values
 
 

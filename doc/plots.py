@@ -2,7 +2,6 @@
 """Writes the datasheet's plots from a signoff run of signoff/pitch_lift.toml."""
 
 import argparse
-import csv
 import math
 import re
 import statistics
@@ -18,12 +17,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure.spectrum import read_codes, sndr_db  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
+from run_values import CORNERS, OFFSET_ROWS, TYPICAL, ValuesError, of_row, read  # noqa: E402
 
-CORNERS = ("tt_1v0_27c", "ss_0v9_0c", "ff_1v1_70c")
-TYPICAL = "tt_1v0_27c"
 COLOURS = {"tt_1v0_27c": "tab:blue", "ss_0v9_0c": "tab:red", "ff_1v1_70c": "tab:green"}
-OFFSET_ROWS = ("offset_sigma", "offset_sigma_slow", "offset_sigma_fast")
-NETLIST_ORDER = ("layout", "configured", "schematic")
 
 CONVERSIONS = 16
 BITS = 8
@@ -88,27 +84,11 @@ class Run:
     def values(self, row):
         """(corner, conditions, extra, value, unit) for each line of the row in values.csv, one netlist only."""
         if self._values is None:
-            path = self.file("values.csv")
-            with open(path, newline="") as stream:
-                lines = list(csv.reader(stream))
-            if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-                raise PlotError(f"{path} does not start with the line row,where,value,unit,netlist")
-            self._values = []
-            for number, fields in enumerate(lines[1:], start=2):
-                if len(fields) != 5:
-                    raise PlotError(f"{path}:{number}: {len(fields)} fields, expected 5")
-                try:
-                    value = float(fields[2])
-                except ValueError:
-                    raise PlotError(f"{path}:{number}: value {fields[2]!r} is not a number") from None
-                self._values.append((fields[0], fields[1], value, fields[3], fields[4], f"{path}:{number}"))
-
-        chosen = [line for line in self._values if line[0] == row]
-        netlists = {line[4] for line in chosen}
-        if len(netlists) > 1:
-            # a row held to both netlists is listed twice, and the datasheet takes the extracted one
-            preferred = min(netlists, key=lambda name: NETLIST_ORDER.index(name) if name in NETLIST_ORDER else len(NETLIST_ORDER))
-            chosen = [line for line in chosen if line[4] == preferred]
+            try:
+                self._values = read(self.spec / "values.csv")
+            except ValuesError as error:
+                raise PlotError(str(error)) from None
+        chosen = of_row(self._values, row)
         return [(*_where(where, place), value, unit) for _, where, value, unit, _, place in chosen]
 
 

@@ -1,5 +1,7 @@
 `timescale 1ns / 1ps
 
+// sar_ctrl with the real-number model, clocked like the conversion deck; the model bench runs it on
+// the deck's input levels (+inputs=FILE) or, with SINE_CYCLES above zero, on a coherent sine
 module model_conversion_tb #(
     parameter real   OFFSET_V    = 0.0,
     parameter real   NOISE_V     = 0.0,
