@@ -2,7 +2,7 @@ pitch-lift enable cut during a conversion, then the next code
 .include ../analog/pitch_lift.spice
 .include sar_ctrl.inc
 
-* the first conversion after enable reaches cycle 8 at 1.094 ms, and its drdy would come at 1.219 ms
+* the first conversion after enable reaches cycle 8 at 1.094 ms, and its drdy would come at 1.281 ms
 .param ten=100u tcut=1.12m trestore=1.3m
 .param vin_dc={94.5/256*vref}
 .csparam vdd_c={vdd} vref_c={vref} vin_c={vin_dc} tcut_c={tcut} trestore_c={trestore}
@@ -30,7 +30,7 @@ save v(drdy) v(o7) v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0)
 let tstop = trestore_c + 1.25e-3
 tran 1u $&tstop 0 5u uic
 
-* drdy pulses: none may come between the cut and the next code, 1.118 ms after enable returns
+* drdy pulses: none may come between the cut and the next code, 1.169 ms after enable returns
 let half = vdd_c/2
 let count = length(time)
 let high = v(drdy) gt half

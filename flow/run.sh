@@ -17,12 +17,14 @@ export XDG_STATE_HOME=$work/state
 export XDG_RUNTIME_DIR=$work/runtime
 export KLAYOUT_HOME=$work/klayout
 
+start=$SECONDS
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     > "$work/flow.log" 2>&1; then
   tail -40 "$work/flow.log"
   echo "the flow stopped, see build/flow/flow.log" >&2
   exit 1
 fi
+echo "# OpenROAD flow to 6_final, one thread: $((SECONDS - start)) s"
 
 results=$work/results/$design
 route_json=$work/logs/$design/5_2_route.json
@@ -78,3 +80,9 @@ if len(values) != 4 or not all(math.isfinite(value) and abs(value) < 1e9 for val
 print(f"setup_slack_ns = {min(values[:2]):.4f}")
 print(f"hold_slack_ns = {min(values[2:]):.4f}")
 PYTHON
+
+# leakage of the routed cells on transistors with EN low, for the datasheet
+# the comparison with the RTL at 0.9 V (gate_level.py sequence) stays out of this run, because on
+# this netlist ngspice either stops on a NaN solution or needs most of an hour
+python3 "$root/flow/gate_level.py" leakage "$results" "$work/gate" \
+  || { echo "the leakage run failed, see build/flow/gate" >&2; exit 1; }

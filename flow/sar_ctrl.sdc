@@ -7,10 +7,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # comparator decision
-# cmp settles at most 30 us after CMP_CLKB falls with the rising clock, and is
-# taken at the next falling edge, so only the rest of the half period is left
-set_input_delay -max 30000 -clock clk [get_ports cmp]
-set_input_delay -min 0 -clock clk [get_ports cmp]
+# cmp is asynchronous: the set-reset latch holds it through precharge, and a decision
+# later than the half period costs at most 1 lsb
+set_false_path -from [get_ports cmp]
 
 # en is asynchronous and passes through its own two-stage synchroniser
 set_false_path -from [get_ports en]

@@ -76,9 +76,13 @@ module sar_ctrl #(
 
         4'd9: begin
           code[0] <= cmp;
-          dout    <= {code[7:1], cmp};
-          drdy    <= 1'b1;
           cmp_en  <= 1'b0;
+        end
+
+        // cmp is asynchronous, so only the code bit takes it and dout follows a cycle later
+        4'd10: begin
+          dout <= code;
+          drdy <= 1'b1;
         end
 
         LAST_CYCLE: begin

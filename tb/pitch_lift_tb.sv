@@ -7,8 +7,14 @@ module pitch_lift_tb;
   localparam real SUPPLY_V = 1.0;
   localparam real LSB_V = SUPPLY_V / 256.0;
 
-  // the first code on the 18th falling edge after EN rises, then one every 16 clocks
-  localparam int FIRST_CODE_EDGE = 18;
+  // falling CLK edges counted from EN rising: 2 synchroniser edges and 5 wake-up clocks,
+  // then the last wake-up cycle 15 (edges 7 to 8) and cycle 0 (edges 8 to 9)
+  localparam int VCM_PHASE = 7;
+  localparam int SAMPLE_PHASE = 8;
+  localparam int SAMPLE_EDGE = 9;
+  localparam int FIRST_BIT_PHASE = 10;
+  localparam int BITS = 8;
+  localparam int CODE_EDGE = 19;
   localparam int CONVERSION_CLOCKS = 16;
 
   localparam int CHANNELS = 3;
@@ -35,6 +41,17 @@ module pitch_lift_tb;
   int   falls = 0;
   int   failures = 0;
 
+  // state of the high phase in progress, taken as CLK rises
+  bit   high_en = 1'b0;
+  bit   high_checking = 1'b0;
+  int   high_falls = 0;
+
+  // input at the last sampling edge that the sequence was due to make
+  real  due_vin = 0.0;
+  int   due_vin_edge = -1;
+
+  event clock_fell;
+
   always #(HALF_PERIOD_NS) clk = ~clk;
 
   // sawtooth input, 0 to VREF once every RAMP_NS
@@ -46,12 +63,45 @@ module pitch_lift_tb;
     end
   end
 
+  // edge count, due samples
   always @(posedge en) falls = 0;
-  always @(negedge clk) if (en === 1'b1) falls++;
+
+  always @(posedge clk) begin
+    high_en = (en === 1'b1);
+    high_checking = checking;
+    high_falls = falls;
+  end
+
+  always @(negedge clk) begin
+    if (en === 1'b1) begin
+      falls++;
+      if (falls >= SAMPLE_EDGE && (falls - SAMPLE_EDGE) % CONVERSION_CLOCKS == 0) begin
+        due_vin = vin;
+        due_vin_edge = falls;
+      end
+    end
+    ->clock_fell;
+  end
 
   function automatic bit code_due();
-    return en === 1'b1 && falls >= FIRST_CODE_EDGE
-        && (falls - FIRST_CODE_EDGE) % CONVERSION_CLOCKS == 0;
+    return en === 1'b1 && falls >= CODE_EDGE && (falls - CODE_EDGE) % CONVERSION_CLOCKS == 0;
+  endfunction
+
+  // booster pulses due in the high phase that follows falling edge number phase
+  function automatic int smp_pulses_due(input int phase);
+    return (phase == VCM_PHASE
+            || (phase >= SAMPLE_PHASE && (phase - SAMPLE_PHASE) % CONVERSION_CLOCKS == 0)) ? 1 : 0;
+  endfunction
+
+  function automatic int cmp_pulses_due(input int phase);
+    return (phase >= FIRST_BIT_PHASE && (phase - FIRST_BIT_PHASE) % CONVERSION_CLOCKS < BITS) ? 1 : 0;
+  endfunction
+
+  function automatic string phase_name(input bit enabled, input int phase);
+    if (!enabled) return "a clock with EN low";
+    if (phase < VCM_PHASE) return $sformatf("wake-up clock %0d", phase);
+    if (phase == VCM_PHASE) return "the last wake-up cycle";
+    return $sformatf("cycle %0d", (phase - SAMPLE_PHASE) % CONVERSION_CLOCKS);
   endfunction
 
   task automatic fail(input string message);
@@ -66,10 +116,13 @@ module pitch_lift_tb;
 
     logic       cmp_clkb, smp_clkb, hiz, drdy, cmp;
     logic [7:0] code, dout;
-    real        sampled;
     int         codes = 0;
     int         drdy_rises = 0;
     bit         drdy_seen = 1'b0;
+    int         smp_pulses = 0;
+    int         cmp_pulses = 0;
+    int         smp_checked = 0;
+    int         cmp_checked = 0;
 
     sar_ctrl u_sar_ctrl (
         .clk(clk), .en(en), .cmp(cmp),
@@ -85,8 +138,20 @@ module pitch_lift_tb;
         .CMP(cmp)
     );
 
-    always @(posedge smp_clkb) sampled = vin;
     always @(posedge drdy) drdy_rises++;
+
+    // booster pulses begin as CLK rises
+    always @(negedge smp_clkb) begin
+      smp_pulses++;
+      if (checking && clk !== 1'b1)
+        fail($sformatf("offset %0.1f mV: SMP_CLKB fell with CLK %b", OFFSET_V * 1e3, clk));
+    end
+
+    always @(negedge cmp_clkb) begin
+      cmp_pulses++;
+      if (checking && clk !== 1'b1)
+        fail($sformatf("offset %0.1f mV: CMP_CLKB fell with CLK %b", OFFSET_V * 1e3, clk));
+    end
 
     // the drivers must be released while the sampling switches are closed
     always @(smp_clkb or hiz) begin
@@ -95,12 +160,31 @@ module pitch_lift_tb;
         fail($sformatf("offset %0.1f mV: SMP_CLKB low with HIZ %b", OFFSET_V * 1e3, hiz));
     end
 
-    // drdy on exactly the due edges, one clock long, with a code that fits the held input
-    always @(negedge clk) begin
-      bit   due;
-      real  referred;
-      int   expected;
-      int   slack;
+    always @(clock_fell) begin
+      bit  due;
+      int  smp_due;
+      int  cmp_due;
+      real referred;
+      int  expected;
+      int  slack;
+
+      // booster pulses of the high phase that just ended
+      smp_due = high_en ? smp_pulses_due(high_falls) : 0;
+      cmp_due = high_en ? cmp_pulses_due(high_falls) : 0;
+      if (high_checking && checking) begin
+        if (smp_pulses != smp_due)
+          fail($sformatf("offset %0.1f mV: %0d SMP_CLKB pulses in %s, expected %0d", OFFSET_V * 1e3,
+                         smp_pulses, phase_name(high_en, high_falls), smp_due));
+        if (cmp_pulses != cmp_due)
+          fail($sformatf("offset %0.1f mV: %0d CMP_CLKB pulses in %s, expected %0d", OFFSET_V * 1e3,
+                         cmp_pulses, phase_name(high_en, high_falls), cmp_due));
+        smp_checked += smp_pulses;
+        cmp_checked += cmp_pulses;
+      end
+      smp_pulses = 0;
+      cmp_pulses = 0;
+
+      // drdy on exactly the due edges, one clock long, with the code of the due sample
       due = code_due();
       #1;
       if (checking) begin
@@ -110,15 +194,18 @@ module pitch_lift_tb;
         if (drdy_rises != ((drdy === 1'b1 && !drdy_seen) ? 1 : 0))
           fail($sformatf("offset %0.1f mV: DRDY rose %0d times in one clock", OFFSET_V * 1e3,
                          drdy_rises));
-        if (due && drdy === 1'b1) begin
+        if (due && due_vin_edge != falls - (CODE_EDGE - SAMPLE_EDGE))
+          fail($sformatf("offset %0.1f mV: no due sample for the code on falling edge %0d",
+                         OFFSET_V * 1e3, falls));
+        else if (due && drdy === 1'b1) begin
           codes++;
-          referred = (sampled - OFFSET_V / u_model.PLATE_GAIN) / LSB_V;
+          referred = (due_vin - OFFSET_V / u_model.PLATE_GAIN) / LSB_V;
           expected = (referred < 0.0) ? 0 : (referred >= 256.0) ? 255 : $rtoi($floor(referred));
           slack = (referred - $floor(referred) < EDGE_LSB || $ceil(referred) - referred < EDGE_LSB)
               ? 1 : 0;
           if ($isunknown(dout) || dout > expected + slack || dout + slack < expected)
             fail($sformatf("offset %0.1f mV: DOUT %0d for %0.6f V, expected %0d", OFFSET_V * 1e3,
-                           dout, sampled, expected));
+                           dout, due_vin, expected));
         end
       end
       drdy_seen = (drdy === 1'b1);
@@ -164,12 +251,12 @@ module pitch_lift_tb;
   endtask
 
   task automatic run_conversions(input int conversions);
-    wait (falls == FIRST_CODE_EDGE + conversions * CONVERSION_CLOCKS);
+    wait (falls == CODE_EDGE + conversions * CONVERSION_CLOCKS);
   endtask
 
   // EN falls 40 us into the next cycle of that number, with CLK high and a decision pending
   task automatic cut_in_cycle(input int cycle);
-    int first = FIRST_CODE_EDGE - 10 + cycle;
+    int first = SAMPLE_PHASE + cycle;
     int target;
     target = first + CONVERSION_CLOCKS * ((falls - first) / CONVERSION_CLOCKS + 1);
     wait (falls == target);
@@ -186,7 +273,7 @@ module pitch_lift_tb;
 
     // slow ramp over the whole input range
     run_conversions(RAMP_CONVERSIONS);
-    for (int cycle = 7; cycle <= 9; cycle++) cut_in_cycle(cycle);
+    for (int cycle = 7; cycle <= 10; cycle++) cut_in_cycle(cycle);
 
     // random start, one EN pulse, then conversions and a cut
     for (int seed = 1; seed <= START_SEEDS; seed++) begin
@@ -199,15 +286,22 @@ module pitch_lift_tb;
       checking = 1'b1;
       enable_after(1);
       run_conversions(START_CONVERSIONS);
-      cut_in_cycle(7 + seed % 3);
+      cut_in_cycle(7 + seed % 4);
     end
 
     $display("# codes checked: %0d at %0.1f mV, %0d at %0.1f mV, %0d at %0.1f mV offset",
              lane[0].codes, lane[0].OFFSET_V * 1e3, lane[1].codes, lane[1].OFFSET_V * 1e3,
              lane[2].codes, lane[2].OFFSET_V * 1e3);
+    $display("# booster pulses checked: SMP_CLKB %0d, %0d, %0d and CMP_CLKB %0d, %0d, %0d",
+             lane[0].smp_checked, lane[1].smp_checked, lane[2].smp_checked,
+             lane[0].cmp_checked, lane[1].cmp_checked, lane[2].cmp_checked);
     if (lane[0].codes < RAMP_CONVERSIONS || lane[1].codes < RAMP_CONVERSIONS
         || lane[2].codes < RAMP_CONVERSIONS)
       fail("fewer codes checked than the ramp holds");
+    if (lane[0].smp_checked < RAMP_CONVERSIONS || lane[1].smp_checked < RAMP_CONVERSIONS
+        || lane[2].smp_checked < RAMP_CONVERSIONS || lane[0].cmp_checked < BITS * RAMP_CONVERSIONS
+        || lane[1].cmp_checked < BITS * RAMP_CONVERSIONS || lane[2].cmp_checked < BITS * RAMP_CONVERSIONS)
+      fail("fewer booster pulses checked than the ramp holds");
     if (failures > LISTED_FAILURES)
       $display("# %0d more failures not listed", failures - LISTED_FAILURES);
     $display("failures = %0d", failures);

@@ -53,7 +53,7 @@ module sar_ctrl_enable_tb;
     en = 1'b0;
     repeat (3) @(negedge clk);
 
-    for (int cycle = 7; cycle <= 9; cycle++) begin
+    for (int cycle = 7; cycle <= 10; cycle++) begin
       cut_in_cycle(cycle, 1'b0);
       cut_in_cycle(cycle, 1'b1);
     end

@@ -1,20 +1,13 @@
 `timescale 1ns / 1ps
 
-// Power-up with EN already high (second review, case 1). sar_ctrl has no
-// power-on reset, so every trial loads its registers with random values,
-// runs a few clocks with EN high, then takes EN low for one clock as the
-// Pins section of the README asks. After that pulse DRDY must not rise
-// before a whole conversion, and the first DOUT must be the code that the
-// comparator stand-in decided.
-
 module sar_ctrl_random_start_tb;
 
   localparam real HALF_PERIOD_NS = 31250.0;
   localparam int TRIALS = 200;
   localparam int SEED = 20261225;
-  // first DRDY on the 18th falling edge after EN rises: 2 synchroniser
-  // edges, 5 wake-up edges, then the edges that end cycles 15 and 0 to 9
-  localparam int FIRST_DRDY_CLOCKS = 18;
+  // first DRDY on the 19th falling edge after EN rises: 2 synchroniser
+  // edges, 5 wake-up edges, then the edges that end cycles 15 and 0 to 10
+  localparam int FIRST_DRDY_CLOCKS = 19;
 
   logic       clk = 1'b0;
   logic       en = 1'b1;

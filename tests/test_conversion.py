@@ -18,8 +18,8 @@ def test_ideal_ramp():
     assert result["max_error_lsb"] == 0
     assert result["code_reversals"] == 0
     assert result["conversions"] == 16
-    # enable at 100 us, drdy at the falling edge of cycle 9 of the first conversion
-    assert result["first_code_ms"] == pytest.approx(1.11875, abs=2e-4)
+    # enable at 100 us, drdy at the falling edge that ends cycle 10 of the first conversion
+    assert result["first_code_ms"] == pytest.approx(1.18125, abs=2e-4)
     # 150 nA from a 1 V supply and 50 nA from a 1 V reference
     assert result["power_nw"] == pytest.approx(200.0, rel=1e-3)
 

@@ -58,7 +58,7 @@ def conversion_case(name, codes=None, inverted=False, scale=1.0, plates=None, vd
     signals["smp_clkb_v"].set(FIRST_SAMPLE - HALF, vdd)
     for number, vin in enumerate(INPUTS):
         sample = FIRST_SAMPLE + number * 1e-3
-        ready = sample + 9 * PERIOD + HALF
+        ready = sample + 10 * PERIOD + HALF
         if number:
             signals["vin_v"].set(300e-6 + number * 1e-3, vin)
         signals["smp_clkb_v"].set(sample, 0.0)
