@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/core.gds
 
 .PHONY: all cosim layout layout-png rules logic-enable logic-random-start logic flow test check conversion \
-	model conversion-shifted crossings offset-shifter-sources plots signoff clean
+	model conversion-shifted crossings offset-shifter-sources ideal-array gate-level plots signoff clean
 
 all: cosim
 
@@ -63,6 +63,11 @@ logic:
 flow:
 	bash flow/run.sh
 
+# the routed netlist on the kit's standard-cell transistors at ss, 0.9 V, 0 C against the RTL
+gate-level:
+	test -f build/flow/results/ihp-sg13g2/sar_ctrl/base/6_final.v || bash flow/run.sh
+	$(PYTHON) flow/gate_level.py sequence build/flow/results/ihp-sg13g2/sar_ctrl/base build/gate-level
+
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
@@ -92,6 +97,22 @@ offset-shifter-sources: layout
 	$(PYTHON) benches/shifter_sources.py
 	signoff sim benches/shifter_sources.toml offset --corner tt_1v0_27c
 
+IDEAL_DAC := build/ideal_array/dac.spice
+
+# the dac with each cap_cmim unit replaced by an ideal 6.32 fF capacitor, for benches/ideal_array.toml
+$(IDEAL_DAC): analog/dac.spice
+	mkdir -p $(@D)
+	sed -e 's/^xc TOP BOTTOM cap_cmim w=2u l=2u$$/cunit TOP BOTTOM 6.32f/' \
+		-e 's|^\.include booster\.spice$$|.include ../../analog/booster.spice|' $< > $@.new
+	test "$$(grep -c '^cunit TOP BOTTOM 6.32f$$' $@.new)" = 1
+	test "$$(grep -c '^\.include \.\./\.\./analog/booster\.spice$$' $@.new)" = 1
+	! grep -q 'cap_cmim w=2u l=2u' $@.new
+	mv $@.new $@
+
+# the weights bench on the ideal array at the three corners, a test of the bench itself
+ideal-array: layout $(IDEAL_DAC)
+	signoff run benches/ideal_array.toml --only spec
+
 # one configuration after the other, so that their runs do not share the cores
 signoff: cosim layout
 	status=0; for config in signoff/core.toml signoff/pitch_lift.toml; do \
@@ -111,7 +132,7 @@ datasheet: $(PLOTS_VENV)/bin/python
 	$(PYTHON) doc/characteristics.py --run $(RUN) --run-name "$(RUN_NAME)"
 
 # the project's test command: measurement and logic tests, the core's rules, then the whole sign-off
-check: test rules signoff
+check: test rules ideal-array signoff
 
 clean:
 	rm -rf build spec
