@@ -2,13 +2,15 @@ core decision on a small input after a preset cycle of the other sign
 .include ../analog/reference.spice
 .include ../analog/core.spice
 
-.param vcm=0.5 vid=0.002
-.param vpre={vid >= 0 ? -0.05 : 0.05}
+* the expected decision and the preset's sign are taken about vos, so that a small input can be
+* set beyond a measured offset
+.param vcm=0.5 vid=0.002 vos=0
+.param vpre={vid >= vos ? -0.05 : 0.05}
 .param tpre=250u tmeas=312.5u thalf=31.25u tedge=5n
 * maximum timestep of 40 ns, 20 ns at the fast corner's 1.1 V, where longer steps stopped
 * ngspice at the latch's decision (1 of 15 offset samples at 30 ns and at 40 ns, 4 of 15 at 50 ns)
 .param tmax={vdd > 1.05 ? 20n : 40n}
-.csparam vdd_c={vdd} vid_c={vid} tmeas_c={tmeas} tmax_c={tmax}
+.csparam vdd_c={vdd} vid_c={vid} vos_c={vos} tmeas_c={tmeas} tmax_c={tmax}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed
 * the reference settles within about 130 us at the slow corner, well before the preset cycle
@@ -47,7 +49,7 @@ let tend = tmeas + 31e-6
 let tpre_end = tmeas - 31.5e-6
 meas tran cmp_pre find v(CMP) at=$&tpre_end
 meas tran cmp_end find v(CMP) at=tend
-let want = vid_c gt 0
+let want = vid_c gt vos_c
 let got = cmp_end gt vdd_v/2
 let before = cmp_pre gt vdd_v/2
 let wrong = (got ne want) | (got eq before)

@@ -1,10 +1,12 @@
 """Model bench: the real-number model against the transistors at one corner."""
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -12,12 +14,18 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from measure import conversion, spectrum  # noqa: E402
+from measure import conversion, spectrum, weights  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 
 INPUTS = 16
-OFFSET_STEPS = 5
-OFFSET_SPAN = 0.002
+OFFSET_STEPS = 10
+OFFSET_SPAN = 0.015
+
+# decision law: t0 at LAW_INPUT_V beyond the offset, tau from the decade down to SMALL_INPUT_V
+LAW_INPUT_V = 2e-3
+SMALL_INPUT_V = 0.2e-3
+HALF_PERIOD_US = 31.25
+WEIGHTS = 9
 
 # the transistor conversion is stopped at the first code further than this from the model's
 # code for the same input; the largest difference can then only grow, so nothing is hidden
@@ -38,6 +46,10 @@ FAILURE = re.compile(r"timestep too small|simulation(\(s\))? aborted|^\s*error\b
 
 class BenchError(Exception):
     """A deck or a model run that gave no usable figure."""
+
+
+# wall time of each deck run, for the log
+DECK_SECONDS = {}
 
 
 def listed_subcircuits(netlist):
@@ -108,6 +120,7 @@ def run_deck(name, source, params=None, required=(), watch=None):
 
     log = folder / "run.log"
     stopped = False
+    start = time.monotonic()
     with open(log, "w") as handle:
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -122,6 +135,7 @@ def run_deck(name, source, params=None, required=(), watch=None):
         returncode = process.wait()
         if stopped:
             handle.write(f"\n# stopped by the model bench: {watch.reason()}\n")
+    DECK_SECONDS[name] = time.monotonic() - start
     text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines() if FAILURE.search(line)]
     if failed or (returncode != 0 and not stopped):
@@ -175,29 +189,72 @@ def deck_inputs(source):
     return levels
 
 
+def check_offset(vos_mv):
+    """A search that ends at an edge of its range has not found the offset."""
+    edge = 1e3 * OFFSET_SPAN * (1 - 2.0 ** -OFFSET_STEPS)
+    if not math.isfinite(vos_mv) or abs(vos_mv) >= edge - 1e-6:
+        raise BenchError(f"offset {vos_mv} mV at the edge of the search range of +-{1e3 * OFFSET_SPAN:g} mV")
+
+
+def slower_sign(delays):
+    """The sign, 1 or -1, whose decision at LAW_INPUT_V took longer, the positive one on a tie."""
+    return 1 if delays[1] >= delays[-1] else -1
+
+
+def decision_law(t0, small):
+    """tau in us from the decision times at LAW_INPUT_V (t0) and at SMALL_INPUT_V, both beyond the
+    offset on the same side."""
+    for value in (t0, small):
+        if not 0 < value < HALF_PERIOD_US:
+            raise BenchError(f"decision time of {value} us, expected one within the half period")
+    tau = (small - t0) / math.log(LAW_INPUT_V / SMALL_INPUT_V)
+    if tau <= 0:
+        raise BenchError(f"a decision at {SMALL_INPUT_V * 1e3:g} mV ({small} us) is no slower than at "
+                         f"{LAW_INPUT_V * 1e3:g} mV ({t0} us), so the law has no time constant")
+    return tau
+
+
+def v_min_v(t0_us, tau_us):
+    """Smallest comparator input that the law still decides within the half period."""
+    return LAW_INPUT_V * math.exp(-(HALF_PERIOD_US - t0_us) / tau_us)
+
+
+def decision_deck(vos, beyond):
+    """Decision time in us and the deck's figures for an input this far beyond the offset."""
+    name = f"decision_{'plus' if beyond > 0 else 'minus'}_{round(abs(beyond) * 1e6)}uv"
+    _, decision = run_deck(name, "benches/decision.sp", {"vcm": 0.5, "vid": vos + beyond, "vos": vos},
+                           ["wrong", "delay_us", "release_us", "latch_p_release_v", "latch_n_release_v",
+                            "vaab_release_v", "trel", "tsplit"])
+    if decision["wrong"] != 0:
+        raise BenchError(f"{name}: decided wrongly or not at all, so it gives no decision time")
+    print(f"# {name}: {decision['delay_us']:.4f} us")
+    return decision["delay_us"], decision
+
+
 def comparator_decks():
-    """Offset and the two decision decks, one after another on one core."""
+    """Offset and the three decision decks, one after another on one core."""
     parameters = {}
 
-    # without mismatch the offset is a fraction of a millivolt, so a short search serves
     _, offset = run_deck("offset", "benches/offset.sp",
                          {"vcm": 0.5, "search_steps": OFFSET_STEPS, "search_span": OFFSET_SPAN}, ["vos_mv"])
-    if abs(offset["vos_mv"]) >= 1e3 * OFFSET_SPAN * (1 - 2.0 ** -OFFSET_STEPS) - 1e-6:
-        raise BenchError(f"offset {offset['vos_mv']} mV at the edge of the search range")
+    check_offset(offset["vos_mv"])
     parameters["offset_mv"] = offset["vos_mv"]
+    vos = offset["vos_mv"] * 1e-3
 
-    delays = []
-    for vid in (0.002, -0.002):
-        _, decision = run_deck(f"decision_{'plus' if vid > 0 else 'minus'}", "benches/decision.sp",
-                               {"vcm": 0.5, "vid": vid},
-                               ["wrong", "delay_us", "release_us", "latch_p_release_v",
-                                "latch_n_release_v", "vaab_release_v", "trel", "tsplit"])
-        if decision["wrong"] != 0:
-            raise BenchError(f"decision deck at vid {vid} decided wrongly, so it gives no decision time")
-        delays.append(decision["delay_us"])
-        if vid > 0:
+    delays = {}
+    for sign in (1, -1):
+        delays[sign], decision = decision_deck(vos, sign * LAW_INPUT_V)
+        if sign > 0:
             release = decision
-    parameters["decision_us"] = max(delays)
+
+    # at tt and ss the two signs gave the same tau within 4%, so the small input is run on the
+    # slower side alone
+    slower = slower_sign(delays)
+    small, _ = decision_deck(vos, slower * SMALL_INPUT_V)
+    parameters["decision_us"] = delays[slower]
+    parameters["decision_200uv_us"] = small
+    parameters["tau_us"] = decision_law(delays[slower], small)
+    parameters["v_min_uv"] = v_min_v(delays[slower], parameters["tau_us"]) * 1e6
     parameters["vaab_release_v"] = release["vaab_release_v"]
     parameters["latch_p_release_v"] = release["latch_p_release_v"]
     parameters["latch_n_release_v"] = release["latch_n_release_v"]
@@ -205,8 +262,22 @@ def comparator_decks():
     return parameters
 
 
+def check_weights(result):
+    """The nine group weights and the plate gain as the model takes them."""
+    try:
+        group = [float(value) for value in result["weights"]]
+        plate_gain = float(result["plate_gain"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"weights deck gave no usable weights: {error!r}") from error
+    if len(group) != WEIGHTS or not all(math.isfinite(value) for value in group):
+        raise BenchError(f"weights deck gave {group}, expected {WEIGHTS} finite weights")
+    if not (math.isfinite(plate_gain) and plate_gain > 0):
+        raise BenchError(f"weights deck gave a plate gain of {plate_gain}")
+    return group, plate_gain
+
+
 def supply_decks():
-    """Wake-up and current decks, one after another on the second core."""
+    """Wake-up, current and weights decks, one after another on the second core."""
     parameters = {}
     _, wakeup = run_deck("wakeup", "benches/wakeup.sp", {}, ["settle_us"])
     parameters["wakeup_us"] = wakeup["settle_us"]
@@ -215,6 +286,16 @@ def supply_decks():
     _, current = run_deck("current", "benches/current.sp", {}, ["idd_on_na", "idd_off_na", *blocks])
     for name in ["idd_on_na", "idd_off_na", *blocks]:
         parameters[name] = current[name]
+
+    folder, _ = run_deck("weights", "benches/weights.sp")
+    try:
+        result = weights.from_folder(folder)
+    except MeasureError as error:
+        raise BenchError(f"weights: {error}") from error
+    group_weights, plate_gain = check_weights(result)
+    parameters["plate_gain"] = plate_gain
+    for number, value in enumerate(group_weights):
+        parameters[f"weight_{number}"] = value
     return parameters
 
 
@@ -254,10 +335,13 @@ def run_model(name, parameters, supply, noise_v, extra, inputs=None):
     values = {
         "OFFSET_V": parameters["offset_mv"] * 1e-3,
         "NOISE_V": noise_v,
-        "DECISION_S": parameters["decision_us"] * 1e-6,
+        "DECISION_T0_S": parameters["decision_us"] * 1e-6,
+        "DECISION_TAU_S": parameters["tau_us"] * 1e-6,
         "WAKEUP_S": parameters["wakeup_us"] * 1e-6,
         "IDD_ON_A": parameters["idd_on_na"] * 1e-9,
         "IDD_OFF_A": parameters["idd_off_na"] * 1e-9,
+        **{f"WEIGHT_{number}": parameters[f"weight_{number}"] for number in range(WEIGHTS)},
+        "PLATE_GAIN": parameters["plate_gain"],
         "SUPPLY_V": supply,
         **extra,
     }
@@ -277,7 +361,7 @@ def run_model(name, parameters, supply, noise_v, extra, inputs=None):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"{name}: model run failed: {(result.stdout + result.stderr).strip()[-500:]}")
 
-    power = re.search(r"model_power_nw = (\S+)", result.stdout)
+    power = re.search(r"^power_from_current_nw = (\S+)$", result.stdout, re.MULTILINE)
     if power is None:
         raise BenchError(f"{name}: the model printed no power")
     codes = spectrum.read_codes(folder / "codes.txt")
@@ -337,12 +421,15 @@ def main():
               f"{watch.reason()}; max_diff_lsb is the largest difference over the conversions run, "
               f"so the figure of all {INPUTS} is at least that")
 
+    for name, seconds in DECK_SECONDS.items():
+        print(f"# {name} deck: {seconds:.1f} s")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
     if figures is not None:
         print(f"transistor_power_nw = {figures['power_nw']:.6g}")
         print(f"transistor_error_lsb = {figures['max_error_lsb']}")
-    print(f"model_power_nw = {model_power:.6g}")
+    # the model's power is the current deck's current times the supply, so it checks nothing
+    print(f"power_from_current_nw = {model_power:.6g}")
     print(f"conversions_compared = {len(watch.codes)}")
     print(f"max_diff_lsb = {max(differences)}")
     if sndr is not None:

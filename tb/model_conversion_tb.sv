@@ -3,17 +3,28 @@
 // sar_ctrl with the real-number model, clocked like the conversion deck; the model bench runs it on
 // the deck's input levels (+inputs=FILE) or, with SINE_CYCLES above zero, on a coherent sine
 module model_conversion_tb #(
-    parameter real   OFFSET_V    = 0.0,
-    parameter real   NOISE_V     = 0.0,
-    parameter real   DECISION_S  = 15e-6,
-    parameter real   WAKEUP_S    = 130e-6,
-    parameter real   IDD_ON_A    = 150e-9,
-    parameter real   IDD_OFF_A   = 0.3e-9,
-    parameter int    SEED        = 1,
-    parameter real   SUPPLY_V    = 1.0,
-    parameter int    CONVERSIONS = 16,
-    parameter int    SINE_CYCLES = 0,
-    parameter real   SINE_AMPLITUDE = 0.48
+    parameter real OFFSET_V       = 0.0,
+    parameter real NOISE_V        = 0.0,
+    parameter real DECISION_T0_S  = 15e-6,
+    parameter real DECISION_TAU_S = 0.0,
+    parameter real WAKEUP_S       = 130e-6,
+    parameter real IDD_ON_A       = 150e-9,
+    parameter real IDD_OFF_A      = 0.3e-9,
+    parameter real WEIGHT_0       = 1.0,
+    parameter real WEIGHT_1       = 2.0,
+    parameter real WEIGHT_2       = 4.0,
+    parameter real WEIGHT_3       = 8.0,
+    parameter real WEIGHT_4       = 16.0,
+    parameter real WEIGHT_5       = 32.0,
+    parameter real WEIGHT_6       = 64.0,
+    parameter real WEIGHT_7       = 128.0,
+    parameter real WEIGHT_8       = 1.0,
+    parameter real PLATE_GAIN     = 256 * 6.3e-15 / (256 * 6.3e-15 + 30e-15),
+    parameter int  SEED           = 1,
+    parameter real SUPPLY_V       = 1.0,
+    parameter int  CONVERSIONS    = 16,
+    parameter int  SINE_CYCLES    = 0,
+    parameter real SINE_AMPLITUDE = 0.48
 );
 
   localparam real CLOCK_NS = 62_500.0;
@@ -39,8 +50,11 @@ module model_conversion_tb #(
   );
 
   pitch_lift_model #(
-      .OFFSET_V(OFFSET_V), .NOISE_V(NOISE_V), .DECISION_S(DECISION_S), .WAKEUP_S(WAKEUP_S),
-      .IDD_ON_A(IDD_ON_A), .IDD_OFF_A(IDD_OFF_A), .SEED(SEED)
+      .OFFSET_V(OFFSET_V), .NOISE_V(NOISE_V), .DECISION_T0_S(DECISION_T0_S),
+      .DECISION_TAU_S(DECISION_TAU_S), .WAKEUP_S(WAKEUP_S), .IDD_ON_A(IDD_ON_A), .IDD_OFF_A(IDD_OFF_A),
+      .WEIGHT_0(WEIGHT_0), .WEIGHT_1(WEIGHT_1), .WEIGHT_2(WEIGHT_2), .WEIGHT_3(WEIGHT_3),
+      .WEIGHT_4(WEIGHT_4), .WEIGHT_5(WEIGHT_5), .WEIGHT_6(WEIGHT_6), .WEIGHT_7(WEIGHT_7),
+      .WEIGHT_8(WEIGHT_8), .PLATE_GAIN(PLATE_GAIN), .SEED(SEED)
   ) u_model (
       .VDD(vdd), .VSS(vss), .VREF(vref), .VIN(vin),
       .EN(en), .CMP_CLKB(cmp_clkb), .SMP_CLKB(smp_clkb), .HIZ(hiz),
@@ -113,7 +127,8 @@ module model_conversion_tb #(
     if (SINE_CYCLES == 0 && ready_count < CONVERSIONS) vin = inputs[ready_count];
     if (ready_count == CONVERSIONS) begin
       // average power between the first and the last code, as the conversion bench takes it
-      $display("model_power_nw = %.4f", (energy_now() - first_energy) / (($realtime - first_time) * 1e-9) * 1e9);
+      $display("power_from_current_nw = %.4f",
+               (energy_now() - first_energy) / (($realtime - first_time) * 1e-9) * 1e9);
       $fclose(codes_file);
       $finish;
     end
