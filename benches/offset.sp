@@ -1,4 +1,4 @@
-core input offset by binary search on the decision, a preset cycle of the other sign before each step
+core input offset by binary search on the boosted latch's decision
 .include ../analog/reference.spice
 .include ../analog/core.spice
 
@@ -8,7 +8,7 @@ core input offset by binary search on the decision, a preset cycle of the other 
 * maximum timestep of 40 ns, 20 ns at the fast corner's 1.1 V, where longer steps stopped
 * ngspice at the latch's decision (1 of 15 offset samples at 30 ns and at 40 ns, 4 of 15 at 50 ns)
 .param tmax={vdd > 1.05 ? 20n : 40n}
-.csparam vdd_c={vdd} vcm_c={vcm} tfirst_c={tfirst} tperiod_c={tperiod} tmax_c={tmax}
+.csparam vcm_c={vcm} tfirst_c={tfirst} tperiod_c={tperiod} tmax_c={tmax}
 .csparam steps_c={search_steps} span_c={search_span}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed
@@ -37,47 +37,45 @@ ccmp CMP 0 10f
 
 .control
 set num_threads=1
-save v(CMP)
+save v(xdut.xcomparator.LATCHP) v(xdut.xcomparator.LATCHN)
 
-* step k presets in period 2k and decides in period 2k+1; inputs move 20 us before each boost
+* step k decides in period k, read from the boosted latch just before precharge returns
+* the latch starts each period from precharge, so no preset cycle is needed, while CMP
+* would keep a step's state through an undecided one
 let low = -span_c
 let high = span_c
 let step = 0
 let steps = steps_c
-let tstop = tfirst_c + 2*steps*tperiod_c
+let tstop = tfirst_c + steps*tperiod_c
 let tnext = tfirst_c - 20e-6
 stop when time > $&tnext
 tran $&tmax_c $&tstop 0 $&tmax_c uic
 
 while step lt steps
   let middle = (low + high)/2
-  let preset = middle lt 0 ? 0.05 : -0.05
-  let positive = vcm_c + preset/2
-  let negative = vcm_c - preset/2
-  alter vinp dc = $&positive
-  alter vinn dc = $&negative
-  let tnext = tfirst_c + (2*step + 1)*tperiod_c - 20e-6
-  delete all
-  stop when time > $&tnext
-  resume
-
   let positive = vcm_c + middle/2
   let negative = vcm_c - middle/2
   alter vinp dc = $&positive
   alter vinn dc = $&negative
-  let tnext = tfirst_c + (2*step + 1)*tperiod_c + 31e-6
+  let tnext = tfirst_c + step*tperiod_c + 31e-6
   delete all
   stop when time > $&tnext
   resume
 
-  let last = length(v(CMP)) - 1
-  let decided = v(CMP)[last]
-  if decided gt vdd_c/2
+  let last = length(v(xdut.xcomparator.LATCHP)) - 1
+  let decided = v(xdut.xcomparator.LATCHP)[last] - v(xdut.xcomparator.LATCHN)[last]
+  if decided gt 0
     let high = middle
   else
     let low = middle
   end
   let step = step + 1
+  if step lt steps
+    let tnext = tfirst_c + step*tperiod_c - 20e-6
+    delete all
+    stop when time > $&tnext
+    resume
+  end
 end
 
 let vos_mv = (low + high)/2*1000
