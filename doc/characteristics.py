@@ -13,6 +13,7 @@ SUPPLY = {"tt_1v0_27c": 1.0, "ss_0v9_0c": 0.9, "ff_1v1_70c": 1.1}
 EXTRACTED = "transistors, extracted core"
 WHOLE = "transistors, extracted core with the schematic reference and dac"
 REFERENCE = "transistors, schematic reference with the core and dac as loads"
+DAC = "transistors, schematic dac with the extracted core as its load"
 
 # row, parameter, condition, source; the worst is the largest unless the row has a minimum
 ROWS = [
@@ -36,6 +37,11 @@ ROWS = [
      REFERENCE),
     ("power", "Power, converting", "1 kS/s, VDD and VREF, logic excluded, tt", WHOLE),
     ("standby", "Supply current, EN low", "VDD and VREF, clock running", WHOLE),
+    ("dnl", "DNL, worst magnitude", "from the measured group weights, no mismatch", DAC),
+    ("dnl_mismatch", "DNL, worst magnitude", "30 mismatch samples at tt", DAC),
+    ("inl", "INL, worst magnitude", "endpoint, from the measured group weights, no mismatch", DAC),
+    ("inl_mismatch", "INL, worst magnitude", "endpoint, 30 mismatch samples at tt", DAC),
+    ("missing_codes", "Missing codes", "no mismatch, and 30 mismatch samples at tt", DAC),
     ("model_agreement", "Model against transistors", "largest code difference, sixteen inputs",
      "model and transistors"),
     ("model_sndr", "SNDR", "slow sine at -0.35 dBFS, 1024 codes, tt", "model"),
@@ -43,15 +49,27 @@ ROWS = [
 
 MINIMUM_ROWS = ("vaab_decision", "model_sndr")
 
+# rows listed once with the rows that hold the same figure elsewhere
+JOINED = {"offset_sigma": OFFSET_ROWS, "missing_codes": ("missing_codes", "missing_codes_mismatch")}
+
 PARAMETERS = [
     ("offset_mv", "Comparator offset, no mismatch", "mV"),
-    ("decision_us", "Decision time, 2 mV at 0.5 V", "us"),
+    ("decision_us", "Decision time t0, 2 mV beyond the offset at 0.5 V", "us"),
+    ("decision_200uv_us", "Decision time, 0.2 mV beyond the offset", "us"),
+    ("tau_us", "Decision time constant tau", "us"),
+    ("v_min_uv", "Smallest residue decided within the half period", "uV"),
+    ("plate_gain", "Plate gain", ""),
+    *[(f"weight_{bit}", f"Weight of bit {bit}", "LSB") for bit in range(8)],
+    ("weight_8", "Weight of the terminating unit", "LSB"),
     ("noise_uv", "Comparator noise (estimate)", "uV"),
     ("integration_us", "Latch integration time", "us"),
     ("wakeup_us", "Wake-up delay", "us"),
     ("idd_on_na", "Supply current, converting", "nA"),
     ("idd_off_na", "Supply current, EN low", "nA"),
 ]
+
+# the weights differ from the binary ones in the fourth digit
+PRECISE = ("plate_gain", *(f"weight_{bit}" for bit in range(9)))
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
@@ -85,10 +103,10 @@ def read_model(run, corner):
     return figures
 
 
-def number(value):
+def number(value, digits=4):
     if value == int(value) and abs(value) < 1e4:
         return str(int(value))
-    return f"{value:.4g}"
+    return f"{value:.{digits}g}"
 
 
 def table(headers, rows, widths):
@@ -102,7 +120,7 @@ def table(headers, rows, widths):
 def characteristics(values):
     rows = []
     for name, parameter, condition, source in ROWS:
-        names = OFFSET_ROWS if name == "offset_sigma" else (name,)
+        names = JOINED.get(name, (name,))
         by_corner = {}
         unit = ""
         for row in names:
@@ -127,16 +145,16 @@ def power(models):
         supply = SUPPLY[corner]
         parts = [figures[name] * supply for name in ("reference_on_na", "core_on_na", "dac_on_na", "vref_on_na")]
         rows.append([corner] + [number(part) for part in parts]
-                    + [number(sum(parts)), number(figures["transistor_power_nw"]),
-                       number(figures["model_power_nw"])])
+                    + [number(sum(parts)), number(figures["transistor_power_nw"])])
     return table(["Corner", "Reference", "Core", "DAC from VDD", "DAC from VREF", "Sum",
-                  "Sixteen inputs", "Model"], rows, [16, 11, 11, 11, 11, 11, 13, 10])
+                  "Sixteen inputs"], rows, [16, 12, 12, 12, 12, 12, 14])
 
 
 def parameters(models):
     rows = []
     for name, meaning, unit in PARAMETERS:
-        rows.append([meaning, unit] + [number(models[corner][name]) for corner in CORNERS])
+        digits = 6 if name in PRECISE else 4
+        rows.append([meaning, unit] + [number(models[corner][name], digits) for corner in CORNERS])
     return table(["Parameter", "Unit", *CORNERS], rows, [34, 8, 14, 14, 14])
 
 
@@ -153,7 +171,7 @@ def main(argv=None):
         for corner, figures in models.items():
             missing = [name for name, _, _ in PARAMETERS if name not in figures]
             missing += [name for name in ("reference_on_na", "core_on_na", "dac_on_na", "vref_on_na",
-                                          "transistor_power_nw", "model_power_nw") if name not in figures]
+                                          "transistor_power_nw") if name not in figures]
             if missing:
                 raise TableError(f"the model bench at {corner} printed no {', '.join(missing)}")
         text = "\n".join([
@@ -163,8 +181,9 @@ def main(argv=None):
             "",
             characteristics(values),
             "Power at each corner while converting at 1 kS/s, in nW, logic excluded. The blocks'",
-            "shares come from the model bench's current deck (one conversion at mid-scale), the",
-            "sixteen inputs' figure from its conversion deck, and the model's from the model run.",
+            "shares come from the model bench's current deck (one conversion at mid-scale), and the",
+            "sixteen inputs' figure from its conversion deck. The model's power is the current",
+            "deck's sum, so it is not listed apart.",
             "",
             power(models),
             "Parameters that the model bench gave the model at each corner.",

@@ -149,8 +149,8 @@ because sar_ctrl has no power-on reset of its own. EN low resets sar_ctrl at
 once and powers the reference down. After EN rises, the release is
 synchronised over two falling clock edges, sar_ctrl waits five clocks for the
 reference and then passes through a cycle 15, so the drivers are released
-before the first sample. The first code is loaded on the 18th falling clock
-edge after EN rises (17 to 18 clocks, at most 1.125 ms). Later codes follow
+before the first sample. The first code is loaded on the 19th falling clock
+edge after EN rises (18 to 19 clocks, at most 1.1875 ms). Later codes follow
 every 16 clocks.
 
 sar_ctrl changes its outputs on the falling edge of CLK. The comparator
@@ -172,11 +172,11 @@ resolves while CLK is high and is precharged while CLK is low.
      - HIZ falls, trial code 1000 0000
    * - 2 to 9
      - comparison of bit 7 down to bit 0
-     - bit stored, next trial bit set
-   * - 9
-     -
-     - DOUT loaded, DRDY high for one clock
-   * - 10 to 15
+     - bit stored, next trial bit set (none after bit 0)
+   * - 10
+     - comparator booster idle, code held
+     - DOUT loaded from the bit register, DRDY high for one clock
+   * - 11 to 15
      - comparator booster idle, code held
      - at cycle 15, HIZ rises for the next sample
 
@@ -193,6 +193,59 @@ The power limit of 300 nW applies at tt, 1.0 V and 27 C. At the fast corner
 the reference and the comparator's bias currents rise with temperature and
 supply, and so does the power.
 
+Linearity
+---------
+
+The weights deck (``benches/weights.sp``) measures the dac's group weights
+where the converter makes its decisions. For each carry from code 2^k - 1 to
+2^k (k = 0 to 7) VIN is sampled at the ideal transition of code 2^k, both
+codes are applied on that one sample, and TOP - REFP is read 10 us after each
+code's edge. The plate gain, from code 16 sampled at 8 and at 24 LSB, scales
+the steps to LSB of VREF / 256, so the nine weights sum to 256 and the top
+plate's parasitic does not enter. The transition level of each code is the sum
+of its set bits' weights. DNL is the width of codes 1 to 254 less 1 LSB, INL
+is the distance from the line through the first and last transitions
+(endpoint INL), and a code of zero width or less is missing.
+
+The figures below come from the clean-clone CI run of commit 4d6ecb9, on the schematic dac with the
+extracted core as its load. The 30 mismatch samples draw every cap_cmim unit
+and transistor with the kit's mismatch, with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt_1v0_27c
+     - ss_0v9_0c
+     - ff_1v1_70c
+     - 30 samples at tt, median
+     - 30 samples at tt, worst
+   * - DNL, worst magnitude (LSB)
+     - 0.00056
+     - 0.0014
+     - 0.00041
+     - 0.068
+     - 0.171
+   * - INL, worst magnitude (LSB)
+     - 0.00037
+     - 0.0014
+     - 0.00045
+     - 0.056
+     - 0.121
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The worst DNL of a sample sits at one of the largest carries (code 127 in 11
+samples, 63 in 10, 31 in 8), as the unit capacitors' mismatch predicts. The
+DNL of code 127 has a standard deviation of 0.074 LSB over the samples,
+against 0.5% x sqrt(255) = 0.080 LSB for independent units of 0.5%. The group weights of each corner are in the last table of
+the electrical characteristics.
+
 Plots
 -----
 
@@ -202,6 +255,12 @@ Each plot is written by ``doc/plots.py`` from the run named in its footer.
 
    Code error of the sixteen inputs, transistors with the extracted core and
    the model, at the three corners.
+
+.. figure:: linearity.png
+
+   DNL and INL against code from the group weights that the weights deck
+   measures on the schematic dac at tt, without mismatch and over the range
+   of 30 mismatch samples.
 
 .. figure:: decision_time.png
 
@@ -230,34 +289,57 @@ Real-number model
 
 ``model/pitch_lift_model.sv`` has the ports of the analog top level, with
 VDD, VSS, VREF and VIN as reals. It holds the charge sampled on the bottom
-plates, the top-plate voltage after each code change, a comparator with an
-offset, a seeded rms noise and a decision time, the wake-up delay after EN
-rises, during which a decision gives an unknown output, and the supply
-current with EN high and low. A decision that would come after the clock has
-returned is lost, and CMP keeps its last value, as the set-reset latch does.
+plates and sets the top plate after each code change through the measured
+group weights, so the transition level of code c is VREF times the sum of its
+set bits' weights over the sum of all nine. The comparator adds its offset
+and a seeded rms noise to the input v and decides after
+
+    t = t0 + tau ln(2 mV / abs(v)), never less than t0.
+
+A decision that would come after the booster clock has returned is lost, and
+CMP keeps its last value, as the set-reset latch does. Such a decision costs
+at most 1 LSB, because the search then ends on the neighbouring code, and it
+can only happen on a residue below v_min = 2 mV exp(-(T/2 - t0) / tau), with
+T/2 the half period of 31.25 us. A decision during the wake-up delay after EN
+rises gives an unknown output.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 45 35
+   :widths: 22 43 35
 
    * - Parameter
      - Meaning
      - Source at each corner
    * - OFFSET_V
      - comparator input offset
-     - offset deck, no mismatch
+     - offset deck, no mismatch, searched over +-15 mV to 0.03 mV
+   * - DECISION_T0_S
+     - decision time from the booster clock edge at 2 mV beyond the offset
+     - decision deck, 2 mV of either sign beyond the offset at 0.5 V common
+       mode, the slower
+   * - DECISION_TAU_S
+     - growth of the decision time with a smaller input
+     - decision deck at 0.2 mV beyond the offset on the slower side,
+       (t(0.2 mV) - t0) / ln 10
+   * - WEIGHT_0 to WEIGHT_8
+     - group weights in LSB, bit 0 to bit 7 and the terminating unit
+     - weights deck
+   * - PLATE_GAIN
+     - top-plate step per volt of input
+     - weights deck
    * - NOISE_V
      - rms comparator noise a decision
      - noise estimate from .noise at the decision deck's release values
-   * - DECISION_S
-     - decision time from the booster clock edge
-     - decision deck, 2 mV of either sign at 0.5 V common mode
    * - WAKEUP_S
      - time after EN rises before a decision is valid
      - wake-up deck, reference within 5%
    * - IDD_ON_A, IDD_OFF_A
      - supply current with EN high (converting) and low
      - current deck
+
+The values of each corner are in the last table of the electrical
+characteristics. The model's power is the current deck's current times VDD,
+so it is not a separate figure.
 
 The model bench runs these decks at the corner, then the model with sar_ctrl
 on the sixteen input levels of the conversion deck, then that deck on
@@ -269,18 +351,72 @@ array within 0.1 mV. The agreement run sets the noise to zero, because
 ngspice's devices are silent in transient. The spectrum run at tt includes it,
 with a fixed seed.
 
+Logic
+-----
+
+sar_ctrl is written in SystemVerilog and goes through the kit's stock
+OpenROAD flow on one thread (``flow/run.sh``). The kit's standard-cell
+libraries are characterised at 1.08 V and above, while the logic runs from
+VDD at 0.9 to 1.1 V. The flow's slack is therefore taken with the slow library
+at 1.08 V and 125 C and the fast library at 1.32 V and -40 C, each with a 5%
+derate. ``make gate-level`` runs the routed netlist as the kit's
+standard-cell transistors in ngspice at ss, 0.9 V, 0 C, through one EN pulse
+and two conversions with a fixed pattern of decisions, and compares every
+output at every falling clock edge with the RTL in Icarus. That run stands in
+for timing at 0.9 V. It is not part of CI, because ngspice does not finish it
+reliably (see the pending list). CMP is asynchronous to CLK and is captured
+once in each bit cycle, so the constraints leave it untimed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Figure
+     - Condition
+     - Value
+     - Unit
+   * - Setup slack, worst
+     - slow library, 1.08 V, 125 C, and fast library, 1.32 V, -40 C, 5% derate
+     - 998.61
+     - ns
+   * - Hold slack, worst
+     - as above (fast library)
+     - 0.1201
+     - ns
+   * - Routing and antenna violations
+     - after the stock flow
+     - 0
+     -
+   * - Outputs differing from the RTL at a falling edge
+     - routed netlist on transistors, ss, 0.9 V, 0 C, one EN pulse and two
+       conversions, 1,560 compared bits (``make gate-level``, not in CI)
+     - 0
+     -
+   * - Leakage of the routed cells, EN low
+     - ff, 1.1 V, 70 C, clock stopped low
+     - 727
+     - nA
+
+The first three rows and the leakage come from the clean-clone CI run of commit 4d6ecb9. The gate-level
+comparison was run by hand twice, with the same result. The logic's leakage
+is not part of the power and standby rows, which count the analog part from
+VDD and VREF. It comes from the kit's thin-oxide standard cells and falls to
+about 19 nA at tt, 1.0 V, 27 C and 1 nA at ss, 0.9 V, 0 C (scratch runs of the
+same deck).
+
 Not characterised
 -----------------
 
-- Integral and differential nonlinearity over every code. The sixteen inputs
-  and the model's spectrum stand in for a full code density test.
+- A code density test of the whole converter on transistors. DNL and INL
+  come from the dac's measured group weights (Linearity), and the sixteen
+  inputs and the model's spectrum cover the rest of the converter.
 - Noise of the converter on transistors. The comparator noise is an estimate
   from .noise on a fixture at the release operating point, because ngspice
   has no periodic noise analysis.
 - Process and passive crossings beyond the three corners, other than those in
   the crossings table.
-- Mismatch in the DAC and the reference. The offset rows draw mismatch in the
-  core alone.
+- Mismatch in the reference. The offset rows draw mismatch in the core alone,
+  and the linearity rows in the dac and its load.
 - Clock frequencies other than 16 kHz, and inputs that change during a
   conversion.
 - Layout of the reference, the dac and sar_ctrl. Only the core is drawn.

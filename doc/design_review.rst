@@ -87,11 +87,11 @@ names that part, and the part stands in ``signoff/pending``.
      - high
      - The planted dac fault swaps the drive lines of the 64-unit and
        128-unit groups.
-     - The dac fault (``tests/faults/dac_swapped_groups.patch``) is caught
-       by ``model_agreement`` in the faults check of
-       ``signoff/pitch_lift.toml``: the transistors' codes move by 64 LSB for
-       inputs between a quarter and three quarters of VREF, while the model
-       keeps its binary weights.
+     - The dac fault (``tests/faults/dac_swapped_groups.patch``) was caught
+       by ``model_agreement`` while the model kept binary weights. The model
+       now takes the weights that the weights deck measures, so it follows
+       the swapped array, and the fault is caught by ``dnl`` instead (D1,
+       R17).
    * - R9
      - A comparator fault planted only in the schematic is not seen once the
        decision rows simulate the extracted core.
@@ -105,8 +105,10 @@ names that part, and the part stands in ``signoff/pending``.
      - medium
      - A preset cycle with a large input of the other sign before the
        measured cycle.
-     - ``decision`` and ``offset`` run the preset cycle; ``decision`` prints
-       ``delay_us`` from the CMP edge and fails without one.
+     - ``decision`` runs the preset cycle, prints ``delay_us`` from the CMP
+       edge and fails without one. ``offset`` reads each step's decision from
+       the boosted latch's outputs, which start every cycle from precharge,
+       so it needs no preset cycle (R20).
    * - R11
      - The CI time budget counted one long run where the rows need about ten.
      - medium
@@ -130,7 +132,7 @@ names that part, and the part stands in ``signoff/pending``.
      - ``tests/test_sar_ctrl.py`` runs sar_ctrl in Icarus through 200
        trials (fixed seed) that load every register with random values, run
        with EN high, then apply one EN pulse: DRDY must first rise on the
-       18th falling clock edge after EN rises, with the code that the
+       19th falling clock edge after EN rises, with the code that the
        comparator stand-in decided, and the sampling clock must never fall
        with HIZ low. The logic bench (``logic_bench``) starts 20 times from
        random register values (fixed seeds) with the model as the analog
@@ -194,7 +196,10 @@ names that part, and the part stands in ``signoff/pending``.
        with the same table. The same benches without the stop took 137, 143
        and 158 CPU-minutes in three clean-clone runs (commits bbf90bc,
        ce5fcec and a97ffc3); the first run with the model bench took 181. The
-       design failures (CI over its CPU budget) record how it came down.
+       design failures (CI over its CPU budget) record how it came down. Since
+       the model takes the measured group weights, the dac fault fails
+       ``dnl`` instead, one run of the weights deck of about 15 s at each
+       corner (R20).
    * - R15
      - The comparator fault, widened in place, voids its own runs.
      - medium
@@ -215,6 +220,61 @@ names that part, and the part stands in ``signoff/pending``.
        every row met at all seven crossings and no run stopped, so no row was
        added. The boosted rail at the decision came to 1.7002 V at ff, 0.9 V,
        70 C, just above its 1.7 V budget.
+   * - R17
+     - A free top-plate step does not measure a group's weight: half of VREF
+       moves TOP far from VCM, where the shifter's gate loads it, the
+       terminating unit cannot be switched, and the floating plate drifts. On
+       an ideal array such steps gave a midscale DNL of -0.26 LSB at tt and
+       -1.95 LSB at ff.
+     - high
+     - ``benches/weights.sp`` measures at the carries. VIN is sampled at the
+       ideal transition of code 2^k, codes 2^k - 1 and 2^k are applied on
+       that one sample, and TOP - REFP is read 10 us after each code's edge.
+       The plate gain comes from code 16 sampled at 8 and 24 LSB, which keeps
+       TOP within 8 LSB of VCM whatever the high groups weigh. Three points
+       differ from the plan, each for a measured cause. A reading of the same
+       sample with the drivers left off is not subtracted, because it cancels
+       within each carry and moved the gain pair by 5%. The gain pair is
+       16 LSB apart, not 1 LSB, because a 1 LSB pair moved the gain by up to
+       0.5% with the time step. The gain pair sits at a low code, because at
+       code 128 the swapped-array fault put TOP 240 mV from VCM, where the
+       gain read 3% high.
+     - ``make ideal-array`` (``benches/ideal_array.toml``, in ``make check``)
+       runs the deck on the dac with ideal 6.32 fF units at every corner and
+       holds the eight carries within 0.1 LSB of ideal. In the clean-clone CI run of commit 4d6ecb9 the worst
+       carry error was 0.00014 LSB at tt, 0.0014 LSB at ss and 0.00037 LSB
+       at ff. The rows
+       ``dnl``, ``inl``, ``missing_codes`` and their mismatch rows judge the
+       schematic dac (Linearity in the datasheet).
+   * - R18
+     - The 10-bit bridge cannot be sized with 150 um2 units on the MSB side
+       and 2 x 2 um units on the LSB side.
+     - high
+     - Every capacitor of dac10 is a whole number of the 2 x 2 um unit.
+     - Not built yet: the 10-bit version and its weights deck stand in
+       ``signoff/pending`` (key ``pitch_lift10``).
+   * - R19
+     - A clock count of one SMP_CLKB pulse in cycle 0 and none elsewhere
+       fails the clean controller, whose wake-up ends in a sampling cycle 15.
+     - medium
+     - After each EN rise the bench expects one SMP_CLKB pulse in the last
+       wake-up cycle and one in cycle 0, then one a conversion, and eight
+       CMP_CLKB pulses in cycles 2 to 9.
+     - ``logic_bench`` on the clean controller, and the faults
+       ``logic_single_sample`` and ``logic_booster_always``, which it must
+       fail (D2).
+   * - R20
+     - The three steps as planned do not fit CI's 150 CPU-minutes.
+     - high
+     - The dac fault fails the short ``dnl`` row in place of a rerun of the
+       model bench, the offset deck reads the boosted latch in place of a
+       preset cycle, and the gate-level run of the logic runs at ss only.
+     - the clean-clone CI run of commit 4d6ecb9 took 17 min 52 s on 8 cores and 120
+       CPU-minutes (user and system time of ``.ci/run``), against 124 to 130
+       for the landing before. The offset deck without the preset cycle gave
+       the same figures (2.0357, 1.7044 and 1.7004 mV) in 35 minutes of run
+       time, against about 57. The weights deck's 39 runs (three corners, 30
+       samples, the dac fault and the ideal array) took about 12 minutes.
 
 The first cut was reviewed once more after it landed. Each repair below is
 covered by the run named in its last column.
@@ -256,3 +316,92 @@ covered by the run named in its last column.
        the design failures).
      - ``make conversion-shifted`` (four input sets at ss_0v9_0c, at 0.9 V
        and 0.85 V): eight runs, none stopped, codes within 1 LSB.
+
+The finished specification was reviewed once more. Each finding below is
+covered by the run or test in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The model's codes were an ideal quantiser's. With the CI's parameters
+       it gave the same codes on the sixteen inputs as with its defaults at
+       every corner: the decision time acted only as a cliff at the half
+       period, the offset search's resolution was 0.0625 mV over +-2 mV, and
+       model power was IDD_ON x VDD. So ``model_agreement`` compared the
+       transistors with ideal codes.
+     - high
+     - The model takes its offset from a search over +-15 mV to 0.03 mV, the
+       decision law t0 + tau ln(2 mV / abs(v)) from the decision deck at
+       2 mV and 0.2 mV beyond that offset, and the nine group weights and the
+       plate gain from the weights deck, each at the corner. The power that
+       the model bench prints is labelled as derived from the current deck.
+     - ``tests/test_model.py`` (Icarus): ideal parameters give the ideal
+       codes, a half-LSB offset moves only the codes at their edges, a
+       decision time beyond the half period loses the decisions on residues
+       below v_min, and swapped weights move codes by 64 LSB. The model
+       bench prints every parameter and v_min at each corner. The model bench
+       was run by hand at each corner on a copy with the dac fault applied:
+       ``model_agreement`` held at tt and ss (1 LSB) and missed by one at ff
+       (2 LSB, at 0.9 V), because the swapped array's carries 6 and 7 are read
+       about 63 LSB from VCM (design failures, plate gain read far from the
+       common level). Before the gain pair moved to a low code, the same run
+       at tt gave 8 LSB. The fault itself is caught by ``dnl``: 127.2 to
+       128.8 LSB at the three corners in the clean-clone CI run of commit 4d6ecb9.
+   * - D2
+     - The logic bench passed two broken controllers, one that samples only
+       once after EN and one that clocks the comparator booster in every
+       cycle, because it took each expected code from the design's own
+       sampling edge and counted no clock pulses.
+     - high
+     - Each expected code comes from VIN at the falling CLK edge that ends
+       cycle 0, counted from EN, and the bench counts every SMP_CLKB and
+       CMP_CLKB pulse against the sequence (R19).
+     - The faults ``logic_single_sample`` and ``logic_booster_always`` are
+       caught by ``logic_bench`` in CI's faults check, beside
+       ``logic_late_bit``. In the clean-clone CI run of commit 4d6ecb9 the bench printed
+       5297 failures for ``logic_single_sample`` (missing SMP_CLKB pulses and
+       wrong codes), 21966 for ``logic_booster_always`` (extra CMP_CLKB
+       pulses; its codes are right) and 1384 for ``logic_late_bit``, and 0 on
+       the clean controller.
+   * - D3
+     - The flow times sar_ctrl with the 1.08 V slow and 1.32 V fast
+       libraries, while the logic runs from 0.9 to 1.1 V, and the kit has no
+       library below 1.08 V.
+     - medium
+     - ``flow/gate_level.py`` turns the routed netlist into the kit's
+       standard-cell transistors and runs it in ngspice at ss, 0.9 V, 0 C
+       through one EN pulse and two conversions, against the RTL in Icarus at
+       every falling edge. The flow's command bench runs its leakage part
+       (EN low at ff, 1.1 V, 70 C). The README and the datasheet state the
+       libraries' range.
+     - ``make gate-level``: 0 mismatches over 1,560 compared bits in two runs
+       of about 7 minutes each. The run is not in CI, because ngspice stops
+       on a NaN solution of the PSP model when only the deck's number format
+       changes, and tighter tolerances take most of an hour (design
+       failures). It stands in ``signoff/pending`` (key
+       ``gate_mismatches``).
+   * - D4
+     - The constraints gave CMP a 0 to 30 us delay after the rising edge,
+       but CMP is asynchronous, and in cycle 9 two flops captured it at once.
+     - medium
+     - CMP is captured by one flop in each bit cycle, DOUT and DRDY are
+       loaded one cycle after the last bit (first code on the 19th falling
+       edge), and the constraints treat CMP as asynchronous.
+     - ``first_code`` at every corner, ``logic_bench``, the Icarus tests in
+       ``tests/test_sar_ctrl.py``, and the flow's timing rows.
+   * - D5
+     - No circuit slip could move a parameter of the model, and an offset
+       beyond about 1.9 mV ended the model bench's search in an error, which
+       the faults check counts as no catch.
+     - medium
+     - The offset search spans +-15 mV, and the weights and decision law are
+       measured on the circuit at the corner.
+     - The dac fault moves the model's weights (D1); the model bench fails
+       when the search ends at its edge.

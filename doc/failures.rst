@@ -217,3 +217,45 @@ stops at the first code more than 4 LSB from the model's. The signed-off decks
 are unchanged, and the clean-clone CI run of commit 6b393b9 gave the same
 figures in every row, with each of the fault's three runs stopped after one
 conversion; it took 130 CPU-minutes and 19 min 22 s.
+
+Weights from readings with the drivers off
+------------------------------------------
+
+The first weights deck subtracted from each reading a reading of the same
+sample with the drivers left off. With the bottom plates floating, TOP sits
+about 17.5 mV below REFP, and that level moves by about 0.2 mV per LSB of
+input, so the subtraction cancelled within each carry but moved the plate gain
+by 5%, which would have put every carry near 1.05 LSB. A gain taken from two
+samples 1 LSB apart moved by up to 0.5% with the time step, and a second code
+applied one clock after the first read 0.2 to 0.5% of a carry lower, because
+the floating top plate drifts. The deck now applies both codes of a carry on
+one sample, 1 us apart, reads each 10 us after its own edge, and takes the
+gain from a 16 LSB step, which read the same at 1 us and 5 us steps.
+
+Plate gain read far from the common level
+-----------------------------------------
+
+The weights deck then took the plate gain from code 128 sampled at 120 and
+136 LSB. Under the planted dac fault, code 128 switches the 64-unit group, so
+TOP sat about 240 mV below VCM, where the plate's load is not the one near
+VCM. The gain read 0.975 against 0.946, every weight shrank by 3%, and the
+model's codes missed the transistors' by 8 LSB at tt. The gain pair is now
+code 16 at 8 and 24 LSB, which no error in the high groups can move. The
+swapped array's carries 6 and 7 are still read about 63 LSB from VCM, which
+costs about 1 LSB in the weight of bit 7 (63.07 LSB for 64 units at tt).
+
+Logic at 0.9 V stopped the simulator
+------------------------------------
+
+The routed sar_ctrl has 221 cells and 1,922 transistors. With ngspice's default
+tolerances a latch inside a flop flipped within one time step, because the
+cells' inner nodes hold about 1 fC, below the default charge tolerance of
+10 fC. Trapezoidal integration rang on the supply current, and second-order
+gear steps ran into NaN solutions at clock edges, since the PSP model has no
+voltage limiting. Backward Euler with a charge tolerance of 1e-16 C gave the
+right states but advanced only 60 us of a 2.4 ms run in 14 CPU-minutes. Gear
+with KLU, time points every 2 ns for 20 ns after every source edge and a 10 us
+maximum step ran through twice in about 7 minutes with every compared bit
+matching the RTL, while the same deck with the maximum step written as 1e-05
+stopped on a NaN at 301 us every time. The run is kept as ``make gate-level``
+outside CI and stands in the pending list.

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.spectrum import read_codes, sndr_db  # noqa: E402
+from measure.weights import linearity  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 from run_values import CORNERS, OFFSET_ROWS, TYPICAL, ValuesError, of_row, read  # noqa: E402
 
@@ -139,7 +140,7 @@ def load_transfer(run):
         path = run.file("model", corner, "command.log")
         points = {}
         for number, line in enumerate(path.read_text().splitlines(), start=1):
-            if not line.startswith("# conversion"):
+            if not re.match(r"# conversion \d+:", line):
                 continue
             match = CONVERSION_LINE.fullmatch(line)
             if not match:
@@ -255,7 +256,66 @@ def load_spectrum(run):
     return {"codes": codes, "rate": 1 / np.median(steps), "sndr": sndr, "magnitude": magnitude}
 
 
+def _post_weights(folder):
+    """The nine weights and the worst DNL and INL that the weights post printed in folder."""
+    log = folder / "post.log"
+    if not log.is_file():
+        raise PlotError(f"missing file {log}")
+    figures = dict(re.findall(r"(?m)^(weight_\d|dnl_lsb|inl_lsb) = (\S+)\s*$", log.read_text()))
+    names = [f"weight_{bit}" for bit in range(BITS + 1)] + ["dnl_lsb", "inl_lsb"]
+    if missing := [name for name in names if name not in figures]:
+        raise PlotError(f"{log}: no {', '.join(missing)}")
+    weights = [_number(figures[f"weight_{bit}"], str(log)) for bit in range(BITS + 1)]
+    dnl, inl, _ = linearity(weights)
+    for name, curve in (("dnl_lsb", dnl), ("inl_lsb", inl)):
+        # the weights are printed to six digits, which moves the worst INL by a few 1e-4 LSB
+        if abs(np.max(np.abs(curve)) - _number(figures[name], str(log))) > 1e-3:
+            raise PlotError(f"{log}: the printed weights give a worst {name} of {np.max(np.abs(curve)):.6g}, "
+                            f"the post printed {figures[name]}")
+    return dnl, inl
+
+
+def load_linearity(run):
+    nominal = _post_weights(run.bench_folder("weights", TYPICAL))
+
+    # a row that every sample must hold has one line a sample in values.csv
+    try:
+        lines = of_row(read(run.spec / "values.csv"), "dnl_mismatch")
+    except ValuesError as error:
+        raise PlotError(str(error)) from None
+    seeds = []
+    for _, where, _, _, _, place in lines:
+        match = re.fullmatch(rf"{TYPICAL} sample (\d+)", where)
+        if not match:
+            raise PlotError(f"{place}: dnl_mismatch at {where!r}, not a sample at {TYPICAL}")
+        seeds.append(int(match[1]))
+    if not seeds or sorted(seeds) != list(range(1, len(seeds) + 1)):
+        raise PlotError(f"dnl_mismatch samples {sorted(seeds)} in {run.spec / 'values.csv'}")
+    samples = [_post_weights(folder) for folder in run.sample_folders("weights", TYPICAL, (), len(seeds))]
+    return {"nominal": nominal, "samples": samples}
+
+
 # figures
+
+def draw_linearity(figure, record):
+    axes = figure.subplots(2, 1, sharex=True)
+    codes = {"DNL": np.arange(1, 2 ** BITS - 1), "INL": np.arange(1, 2 ** BITS)}
+    for axis, (name, index) in zip(axes, (("DNL", 0), ("INL", 1))):
+        spread = np.array([sample[index] for sample in record["samples"]])
+        axis.fill_between(codes[name], spread.min(axis=0), spread.max(axis=0), color="0.8", step="mid",
+                          label=f"range of {len(spread)} mismatch samples")
+        axis.step(codes[name], record["nominal"][index], where="mid", color=COLOURS[TYPICAL], linewidth=0.8,
+                  label="no mismatch")
+        axis.axhline(0.5, color="0.4", linestyle=":", linewidth=0.8)
+        axis.axhline(-0.5, color="0.4", linestyle=":", linewidth=0.8)
+        axis.set_ylabel(f"{name} (LSB)")
+        axis.set_ylim(-0.6, 0.6)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=7, loc="upper right")
+    axes[1].set_xlabel("code")
+    axes[1].set_xlim(0, 2 ** BITS)
+    axes[0].set_title(f"DNL and INL from the measured group weights, {TYPICAL}", fontsize=9)
+
 
 def draw_transfer(figure, corners):
     axes = figure.subplots(len(corners), 1, sharex=True)
@@ -355,6 +415,7 @@ PLOTS = {
     "offset": (load_offset, draw_offset, "offset histogram"),
     "wakeup": (load_wakeup, draw_wakeup, "reference core currents after enable"),
     "spectrum": (load_spectrum, draw_spectrum, "model output spectrum"),
+    "linearity": (load_linearity, draw_linearity, "DNL and INL against code"),
 }
 
 

@@ -38,17 +38,18 @@ clock, and loads DOUT with a one-clock DRDY pulse 10 clocks after the sample. On
 
 EN must be taken low once after VDD is valid, before DOUT and DRDY are used. sar_ctrl has no power-on reset of its
 own, so after a supply ramp with EN high its registers start in a random state. The first code is loaded on the
-18th falling clock edge after EN rises (17 to 18 clocks, at most 1.125 ms at 16 kHz).
+19th falling clock edge after EN rises (18 to 19 clocks, at most 1.1875 ms at 16 kHz).
 
 ## Results
 
 The table is `spec/table.md` of the `signoff run signoff/pitch_lift.toml` that `.ci/run` made on a clean clone
-of commit 6b393b9 (2026-12-26, verdict SIGNOFF PASS; `signoff/core.toml` gave SIGNOFF PASS in the same run, which
-took 19 min 22 s on 8 cores and 130 CPU-minutes). In every bench the core is its extraction from layout/core.tcl,
+of commit 4d6ecb9 (2026-12-26, verdict SIGNOFF PASS; `signoff/core.toml` gave SIGNOFF PASS in the same run, which
+took 17 min 52 s on 8 cores and 120 CPU-minutes). In every bench the core is its extraction from layout/core.tcl,
 while the reference and the dac are schematics, so signoff reports the rows of the SPICE benches "on the
 schematic". The model, logic and flow rows come from the project's own command benches. The rows after the flow's
-are the project's own: the budgets of the boosted rail, the offset at the slow and fast corners, the enable cut on
-transistors and the comparator noise, an estimate from .noise. The [datasheet](doc/datasheet.rst) gives the same
+are the project's own: the budgets of the boosted rail, the offset at the slow and fast corners, the dac's DNL, INL
+and missing codes from its measured group weights, the enable cut on transistors and the comparator noise, an
+estimate from .noise. The [datasheet](doc/datasheet.rst) gives the same
 run's figures as minimum, typical and maximum over the corners, the power of each block and the plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -56,7 +57,7 @@ run's figures as minimum, typical and maximum over the corners, the power of eac
 | Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors | at most 1 | 0 | LSB | tt_1v0_27c | 0 | 0 | met on the schematic |
 | Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors with the extracted core | at most 2 | 1 | LSB | ss_0v9_0c | 0 | 1 | met on the schematic |
 | Code reversals over the sixteen rising inputs, transistors with the extracted core | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met on the schematic |
-| First valid code after enable rises, transistors | at most 1.5 | 1.118 | ms | tt_1v0_27c | 1.118 | 1.118 | met on the schematic |
+| First valid code after enable rises, transistors | at most 1.5 | 1.181 | ms | tt_1v0_27c | 1.181 | 1.181 | met on the schematic |
 | Average power from VDD and VREF at 1 kS/s, logic excluded, transistors | at most 300 | 143.54 | nW | tt_1v0_27c | 143.54 | 143.54 | met on the schematic |
 | Code error at a 0.85 V supply and reference, transistors | at most 1 | 1 | LSB | tt_1v0_27c vdd=0.85 vref=0.85 | 1 | 1 | met on the schematic (stretch) |
 | Reference current within 5% of its final value after enable rises, transistors | at most 300 | 130.51 | us | ss_0v9_0c | 28.141 | 130.51 | met on the schematic |
@@ -66,19 +67,34 @@ run's figures as minimum, typical and maximum over the corners, the power of eac
 | Decision time on a 2 mV input from the clock edge, common mode 0.2 to 0.8 V, extracted core | at most 30 | 21.018 | us | ss_0v9_0c vcm=0.2 vid=0.002 | 10.68 | 21.018 | met on the schematic |
 | Input offset sigma, untrimmed, typical mismatch, extracted core | at most 3 | 2.0357 | mV | tt_1v0_27c vcm=0.5, sigma of 30 samples | 2.0357 | 2.0357 | met on the schematic |
 | Largest code difference between the model and the transistors, sixteen DC inputs | at most 1 | 1 | LSB | ss_0v9_0c | 0 | 1 | met on the schematic |
-| SNDR of the model for a slow full-scale sine | at least 46 | 49.48 | dB | tt_1v0_27c | 49.48 | 49.48 | met on the schematic (stretch) |
+| SNDR of the model for a slow full-scale sine | at least 46 | 49.47 | dB | tt_1v0_27c | 49.47 | 49.47 | met on the schematic (stretch) |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
 | Outputs still unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
 | Routing and antenna violations of the logic after the stock OpenROAD flow | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 998.57 | ns | tt_1v0_27c | 998.57 | 998.57 | met |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1055 | ns | tt_1v0_27c | 0.1055 | 0.1055 | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 998.61 | ns | tt_1v0_27c | 998.61 | 998.61 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1201 | ns | tt_1v0_27c | 0.1201 | 0.1201 | met |
 | Boosted rail at the decision, 15 us after each boost, lowest of eight boosts, transistors (project budget) | at least 1.7 | 1.7574 | V | ss_0v9_0c | 1.7574 | 2.0823 | met on the schematic |
 | Highest boosted rail over eight boosts, transistors (project reliability budget) | at most 2.2 | 2.1841 | V | ff_1v1_70c | 1.7915 | 2.1841 | met on the schematic |
 | Input offset sigma, untrimmed, typical mismatch, extracted core, slow corner (project row) | at most 3 | 1.7044 | mV | ss_0v9_0c vcm=0.5, sigma of 15 samples | 1.7044 | 1.7044 | met on the schematic |
 | Input offset sigma, untrimmed, typical mismatch, extracted core, fast corner (project row) | at most 3 | 1.7004 | mV | ff_1v1_70c vcm=0.5, sigma of 15 samples | 1.7004 | 1.7004 | met on the schematic |
+| Worst DNL magnitude from the measured group weights, no mismatch (project row) | at most 0.5 | 0.001356 | LSB | ss_0v9_0c | 0.00041473 | 0.001356 | met on the schematic |
+| Worst INL magnitude from the measured group weights, no mismatch (project row) | at most 0.5 | 0.0013643 | LSB | ss_0v9_0c | 0.0003713 | 0.0013643 | met on the schematic |
+| Missing codes from the measured group weights, no mismatch (project row) | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met on the schematic |
+| Worst DNL magnitude from the measured group weights, typical mismatch, every sample (project row) | at most 0.5 | 0.17057 | LSB | tt_1v0_27c sample 2 | 0.023966 | 0.17057 | met on the schematic |
+| Worst INL magnitude from the measured group weights, typical mismatch, every sample (project row) | at most 0.5 | 0.12108 | LSB | tt_1v0_27c sample 14 | 0.022904 | 0.12108 | met on the schematic |
+| Missing codes from the measured group weights, typical mismatch, every sample (project row) | at most 0 | 0 |  | tt_1v0_27c sample 1 | 0 | 0 | met on the schematic |
 | DRDY pulses from a conversion cut by enable falling in cycle 8, transistors (project row) | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met on the schematic |
 | Code error of the first conversion after enable returns, transistors (project row) | at most 1 | 0 | LSB | tt_1v0_27c | 0 | 0 | met on the schematic |
-| Comparator input-referred rms noise, an estimate from .noise on the schematic shifter and latch at the corner's release values (project budget) | at most 500 | 192.99 | uV | ff_1v1_70c | 148.07 | 192.99 | met on the schematic |
+| Comparator input-referred rms noise, an estimate from .noise on the schematic shifter and latch at the corner's release values (project budget) | at most 500 | 192.39 | uV | ff_1v1_70c | 147.61 | 192.39 | met on the schematic |
+
+## Logic
+
+sar_ctrl goes through the kit's stock OpenROAD flow. The kit's standard-cell libraries are characterised at
+1.08 V and above, while the logic runs from VDD at 0.9 to 1.1 V, so the flow's setup and hold slack are taken with
+the slow library at 1.08 V and the fast one at 1.32 V. `make gate-level` stands in at 0.9 V: it runs the routed
+netlist as transistors in ngspice at ss, 0.9 V, 0 C and compares every output at every falling clock edge with
+the RTL. The flow's bench also prints the routed cells' leakage with EN low at ff, 1.1 V, 70 C
+(`logic_leakage_na`, 727 nA in the run above), which the specification's power and standby rows leave out.
 
 ## Layout
 
@@ -102,9 +118,9 @@ distance (LU.b) and the wide-metal spacing rules on the GDS by itself.
 | layout/ | the Magic script of the core, the rule measurements and the layout plot |
 | rtl/ | sar_ctrl in SystemVerilog |
 | model/ | the real-number model of the analog top level in SystemVerilog |
-| tb/ | the d_cosim wrapper of sar_ctrl, the Icarus tests of sar_ctrl (enable, random start, reset), the self-checking logic bench around the model, and the model's conversion testbench |
-| flow/ | the stock OpenROAD flow configuration of sar_ctrl, its constraints and its run script |
-| benches/ | ngspice decks of the sign-off benches, the model bench, and the configurations of the crossing and offset records |
+| tb/ | the d_cosim wrapper of sar_ctrl, the Icarus tests of sar_ctrl (enable, random start, reset), the self-checking logic bench around the model, the model's conversion and law testbenches, and the RTL side of the gate-level run |
+| flow/ | the stock OpenROAD flow configuration of sar_ctrl, its constraints, its run script and the gate-level run of the routed netlist |
+| benches/ | ngspice decks of the sign-off benches, the model bench, and the configurations of the crossing and offset records and of the ideal-array test |
 | measure/ | measurements of the benches (Python with NumPy) |
 | tests/ | pytest cases; synthetic inputs in tests/cases/ with their generators, deliberate-bug patches in tests/faults/ |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
@@ -129,14 +145,21 @@ test, and the logic flow:
     make logic
     make flow
 
-The tests (pytest, the rule measurements on the core, then both sign-off configurations one after the other;
-about 19 minutes and 130 CPU-minutes on 8 cores in the run above):
+The weights deck on the dac at one corner, which gives the group weights, DNL, INL and missing codes:
+
+    signoff sim signoff/pitch_lift.toml weights --corner tt_1v0_27c --samples 0
+
+The tests (pytest, the rule measurements on the core, the weights deck on an ideal array at the three corners,
+then both sign-off configurations one after the other; about 18 minutes and 120 CPU-minutes on 8 cores in
+the run above):
 
     make check
 
 Records that CI does not run: `make crossings` (each block's shortest bench at seven crossings of process, supply,
 temperature and passives, written to doc/crossings.rst), `make conversion-shifted` (the conversion at ss_0v9_0c
-with four input sets), and `make offset-shifter-sources` (offset with mismatch on the shifter current sources alone).
+with four input sets), `make offset-shifter-sources` (offset with mismatch on the shifter current sources alone),
+and `make gate-level` (the routed sar_ctrl on the kit's standard-cell transistors at ss, 0.9 V, 0 C against the
+RTL, about 7 minutes, which ngspice does not finish reliably; see `signoff/pending`).
 `make datasheet RUN_NAME='...'` writes the datasheet's tables and plots from a whole run of
 `signoff/pitch_lift.toml` in `build/signoff/pitch_lift`; it installs matplotlib from doc/requirements.txt into a
 virtual environment under build/.
