@@ -11,6 +11,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.waveform import MeasureError, read_table  # noqa: E402
 
 OUTPUTS = (["cmp_clkb", "smp_clkb", "hiz"] + [f"code[{bit}]" for bit in range(7, -1, -1)]
            + [f"dout[{bit}]" for bit in range(7, -1, -1)] + ["drdy"])
@@ -494,22 +497,14 @@ def leakage_deck(ports, kit):
 # comparison
 
 def read_columns(path, names):
+    """The table as an array, time first, then the named columns in order."""
     try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise GateError(f"{path}: {error}") from error
-    if len(lines) < 3 or lines[0] != ["time"] + names:
-        raise GateError(f"{path}: not a table of time and {', '.join(names)}")
-    try:
-        data = np.array([[float(field) for field in line] for line in lines[1:]])
-    except ValueError as error:
-        raise GateError(f"{path}: {error}") from error
-    if data.shape[1] != len(names) + 1 or not np.all(np.isfinite(data)):
-        raise GateError(f"{path}: ragged or non-finite table")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise GateError(f"{path}: time does not increase")
-    return data
+        table = read_table(path, names)
+    except MeasureError as error:
+        raise GateError(str(error)) from error
+    if list(table) != ["time", *names]:
+        raise GateError(f"{path}: columns {' '.join(table)}, expected time {' '.join(names)}")
+    return np.column_stack([table[name] for name in table])
 
 
 def spice_levels(data, samples, vdd):
