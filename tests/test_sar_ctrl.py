@@ -272,7 +272,7 @@ def test_columns_missing_or_garbled_fail(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text(" time idd\n 0 1\n 1 2\n 2 3\n")
     assert gate_level.read_columns(path, ["idd"]).shape == (3, 2)
-    with pytest.raises(GateError, match="not a table"):
+    with pytest.raises(GateError, match="missing columns ivdd"):
         gate_level.read_columns(path, ["ivdd"])
     path.write_text(" time idd\n 0 1\n 1 nan\n 2 3\n")
     with pytest.raises(GateError):
