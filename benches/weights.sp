@@ -70,6 +70,8 @@ save v(xdut.top) v(xdut.refp) v(vin) v(vref)
 * plate gain: code 16 sampled at 8 and at 24 lsb, each followed by the code of its input
 let cycles = 10
 let readings = 2*cycles
+let passes = 2
+let rows = readings + passes*2*8
 let codes = vector(readings)*0
 let levels = vector(cycles)*0
 let carry = 0
@@ -86,17 +88,19 @@ let codes[18] = 16
 let codes[19] = 24
 let levels[9] = 24
 
-let stamps = vector(readings)*0
-let top_read = vector(readings)*0
-let refp_read = vector(readings)*0
-let vin_read = vector(readings)*0
-let vref_read = vector(readings)*0
+let stamps = vector(rows)*0
+let row_code = vector(rows)*0
+let row_entry = vector(rows)*0
+let top_read = vector(rows)*0
+let refp_read = vector(rows)*0
+let vin_read = vector(rows)*0
+let vref_read = vector(rows)*0
 let unbracketed = 0
 
 * readings, each interpolated between the two time points around its read time
 let cycle = 0
 let reading = 0
-let tstop = tfirst_c + (cycles - 1)*tcycle_c + 2*thalf_c + tswap_c + tread_c + 1e-6
+let tstop = tfirst_c + (cycles + rows - readings - 1)*tcycle_c + 2*thalf_c + tswap_c + tread_c + 1e-6
 let target = tfirst_c - thalf_c/2
 stop when time > $&target
 tran 1u $&tstop 0 $&tmax_c uic
@@ -130,6 +134,8 @@ while cycle < cycles
     let trace = v(vref)
     let vref_read[reading] = trace[last-1] + share*(trace[last] - trace[last-1])
     let stamps[reading] = target
+    let row_code[reading] = codes[reading]
+    let row_entry[reading] = reading
     let reading = reading + 1
     let step = step + 1
   end
@@ -143,21 +149,86 @@ while cycle < cycles
   end
 end
 
+* second passes
+* a carry code whose top plate lands more than 2 lsb of input from vcm (a broken array) is read
+* again on a sample of its own at the input level that its reading implies, because the plate's
+* load is not linear far from vcm
+let lsb = vref_c/256
+let gain = ((top_read[16] - refp_read[16]) - (top_read[18] - refp_read[18]))/(vin_read[18] - vin_read[16])
+let latest = vector(16)
+let sample_at = vector(16)*0
+let entry = 0
+while entry < 16
+  let sample_at[entry] = levels[floor(entry/2)]*lsb
+  let entry = entry + 1
+end
+let pass = 0
+while pass < passes
+  let entry = 0
+  while entry < 16
+    let where = latest[entry]
+    let shift = (top_read[where] - refp_read[where])/gain
+    if abs(shift) gt 2*lsb
+      delete all
+      let target = tfirst_c + cycle*tcycle_c - thalf_c/2
+      stop when time > $&target
+      resume
+
+      let value = codes[entry]
+      alter vcode_a dc = $&value
+      alter vcode_b dc = $&value
+      let sample_at[entry] = sample_at[entry] + shift
+      let value = sample_at[entry]
+      alter vvin dc = $&value
+
+      delete all
+      let target = tfirst_c + cycle*tcycle_c + 2*thalf_c + tread_c
+      stop when time > $&target
+      resume
+      let last = length(time) - 1
+      let before = time[last-1]
+      let after = time[last]
+      if (before gt target + 1e-12) | (after lt target)
+        let unbracketed = unbracketed + 1
+      end
+      let share = (target - before)/(after - before)
+      let trace = v(xdut.top)
+      let top_read[reading] = trace[last-1] + share*(trace[last] - trace[last-1])
+      let trace = v(xdut.refp)
+      let refp_read[reading] = trace[last-1] + share*(trace[last] - trace[last-1])
+      let trace = v(vin)
+      let vin_read[reading] = trace[last-1] + share*(trace[last] - trace[last-1])
+      let trace = v(vref)
+      let vref_read[reading] = trace[last-1] + share*(trace[last] - trace[last-1])
+      let stamps[reading] = target
+      let row_code[reading] = codes[entry]
+      let row_entry[reading] = entry
+      let latest[entry] = reading
+      let reading = reading + 1
+      let cycle = cycle + 1
+    end
+    let entry = entry + 1
+  end
+  let pass = pass + 1
+end
+
 if unbracketed gt 0
   echo "weights deck: $&unbracketed read times fell outside their time points"
   quit 1
 end
 
 setplot new
-let time = stamps
-let code = codes
-let vin_v = vin_read
-let vref_v = vref_read
-let top_v = top_read
-let refp_v = refp_read
+let last = reading - 1
+let time = stamps[0,$&last]
+let entry = row_entry[0,$&last]
+let code = row_code[0,$&last]
+let vin_v = vin_read[0,$&last]
+let vref_v = vref_read[0,$&last]
+let top_v = top_read[0,$&last]
+let refp_v = refp_read[0,$&last]
 setscale time
 set wr_singlescale
 set wr_vecnames
-wrdata weights.dat code vin_v vref_v top_v refp_v
+wrdata weights.dat entry code vin_v vref_v top_v refp_v
 .endc
 .end

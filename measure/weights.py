@@ -1,8 +1,11 @@
 """Figures of the weights bench: the dac's group weights from its carries, DNL, INL and missing codes.
 
-Carry k is D_k = (v(2^k) - v(2^k - 1)) / (g VREF / 256), the step of TOP - REFP between its two
-codes, both on one sample at 2^k LSB, over the plate gain g, the change of that reading per volt of
-input between the samples of code 16 at 8 and 24 LSB. The weights add up from bit 0
+Each carry code's level is L(c) = x + v(c) / g in LSB of VREF / 256, from the input x at which it
+was sampled and its reading v of TOP - REFP, over the plate gain g, the change of that reading per
+LSB of input between the samples of code 16 at 8 and 24 LSB. Both codes of carry k are read on one
+sample at 2^k LSB, where carry k is D_k = L(2^k) - L(2^k - 1). A code read more than 2 LSB from
+vcm (a broken array) is read again by the deck on a sample of its own near its level, and its last
+reading counts. The weights add up from bit 0
 (w_k = D_k + w_0 + ... + w_(k-1)), and the terminating unit, never switched, takes the rest of 256.
 Code c starts at the sum of its set bits' weights. DNL is its width less 1 (codes 1 to 254, missing at
 a width of 0 or less), and INL its distance from the line through the starts of codes 1 and 255
@@ -20,13 +23,17 @@ from measure.waveform import MeasureError, read_table
 
 BITS = 8
 CODES = 2 ** BITS
-COLUMNS = ["code", "vin_v", "vref_v", "top_v", "refp_v"]
+COLUMNS = ["entry", "code", "vin_v", "vref_v", "top_v", "refp_v"]
 TABLE = "weights.dat"
 
 # the deck's schedule, two codes on each sample: code 2^k - 1 then 2^k at 2^k LSB for each carry,
 # then code 16 and the input's own code at 8 and at 24 LSB
 SCHEDULE = [(code, 2 ** carry) for carry in range(BITS) for code in (2 ** carry - 1, 2 ** carry)]
 SCHEDULE += [(16, 8), (8, 8), (16, 24), (24, 24)]
+CARRY_ENTRIES = 2 * BITS
+
+# the deck's second passes, each of which reads any carry code again at most once
+PASSES = 2
 
 # code 16 at 8 and at 24 LSB: the top plate stays within 8 LSB of vcm, and the input step is wide
 # enough that each sample's own offset, about 20 uV in mismatch runs, moves the gain by 0.04%
@@ -61,8 +68,9 @@ def linearity(weights):
 
 def measure(table):
     rows = len(table["time"])
-    if rows != len(SCHEDULE):
-        raise MeasureError(f"{rows} readings, expected {len(SCHEDULE)}")
+    if not len(SCHEDULE) <= rows <= len(SCHEDULE) + PASSES * CARRY_ENTRIES:
+        raise MeasureError(f"{rows} readings, expected {len(SCHEDULE)} and at most "
+                           f"{PASSES * CARRY_ENTRIES} more")
 
     vref = float(np.median(table["vref_v"]))
     if not vref > 0:
@@ -71,13 +79,16 @@ def measure(table):
         raise MeasureError("the reference moves between readings")
     lsb = vref / CODES
 
+    entries = table["entry"]
     codes = table["code"]
-    levels = table["vin_v"] / lsb
+    inputs = table["vin_v"] / lsb
     for number, (code, level) in enumerate(SCHEDULE):
+        if entries[number] != number:
+            raise MeasureError(f"reading {number + 1} is entry {entries[number]:g}, expected {number}")
         if codes[number] != code:
             raise MeasureError(f"reading {number + 1} is code {codes[number]:g}, expected {code}")
-        if abs(levels[number] - level) > LEVEL_TOLERANCE_LSB:
-            raise MeasureError(f"reading {number + 1} sampled at {levels[number]:.4f} LSB, expected {level}")
+        if abs(inputs[number] - level) > LEVEL_TOLERANCE_LSB:
+            raise MeasureError(f"reading {number + 1} sampled at {inputs[number]:.4f} LSB, expected {level}")
 
     readings = table["top_v"] - table["refp_v"]
 
@@ -87,7 +98,24 @@ def measure(table):
     if not np.isfinite(gain) or gain <= 0:
         raise MeasureError(f"plate gain of {gain}")
 
-    carries = (readings[1:2 * BITS:2] - readings[0:2 * BITS:2]) / (gain * lsb)
+    # second passes: each row names the carry reading that it takes again
+    latest = list(range(CARRY_ENTRIES))
+    repeats = [0] * CARRY_ENTRIES
+    for number in range(len(SCHEDULE), rows):
+        entry = entries[number]
+        if entry != int(entry) or not 0 <= entry < CARRY_ENTRIES:
+            raise MeasureError(f"reading {number + 1} repeats entry {entry:g}, which is no carry reading")
+        entry = int(entry)
+        if codes[number] != SCHEDULE[entry][0]:
+            raise MeasureError(f"reading {number + 1} is code {codes[number]:g}, "
+                               f"expected {SCHEDULE[entry][0]} of entry {entry}")
+        repeats[entry] += 1
+        if repeats[entry] > PASSES:
+            raise MeasureError(f"entry {entry} read again {repeats[entry]} times, at most {PASSES}")
+        latest[entry] = number
+
+    levels = inputs[latest] + readings[latest] / (gain * lsb)
+    carries = levels[1::2] - levels[0::2]
     weights = []
     for carry in carries:
         weights.append(float(carry) + sum(weights))
@@ -102,6 +130,8 @@ def measure(table):
         "inl": inl,
         "missing_codes": missing,
         "readings": readings,
+        "entries": entries.astype(int),
+        "inputs": inputs,
         "vref": vref,
     }
 
@@ -148,8 +178,11 @@ def main(argv=None):
         print(f"weights measure failed: {error}", file=sys.stderr)
         return 1
 
-    for (code, level), reading in zip(SCHEDULE, result["readings"]):
-        print(f"# code {code} sampled at {level} LSB: top - refp {reading * 1e3:.5f} mV")
+    for number, reading in enumerate(result["readings"]):
+        entry = result["entries"][number]
+        again = "" if number < len(SCHEDULE) else f", entry {entry} again"
+        print(f"# code {SCHEDULE[entry][0]} sampled at {result['inputs'][number]:.4f} LSB{again}: "
+              f"top - refp {reading * 1e3:.5f} mV")
     for carry, step in enumerate(result["carries"]):
         print(f"# carry {carry}: {step:.5f} LSB")
     for name, value in figures(result).items():

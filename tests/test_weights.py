@@ -84,17 +84,46 @@ def test_worst_positive_and_late():
 def test_swapped_groups():
     # bit 6 drives 128 units and bit 7 drives 64: T(127) = 191 and T(128) = 64, so code 127 has
     # a width of -127 (DNL -128, the one missing code) and codes 63 and 191 a width of 65
+    # codes 64, 127 and 128 are read again on samples of their own, whose offsets differ by up
+    # to 40 uV, 0.012 LSB
     swapped = result("weights_swapped.dat")
     named = weights.figures(swapped)
-    assert swapped["carries"][6:] == pytest.approx([65, -127], abs=1e-6)
-    assert named["weight_6"] == pytest.approx(128, abs=1e-6)
-    assert named["weight_7"] == pytest.approx(64, abs=1e-6)
-    assert named["dnl_lsb"] == pytest.approx(128, abs=1e-6)
+    assert list(swapped["entries"][20:]) == [13, 14, 15]
+    assert swapped["carries"][6:] == pytest.approx([65, -127], abs=0.02)
+    assert named["weight_6"] == pytest.approx(128, abs=0.02)
+    assert named["weight_7"] == pytest.approx(64, abs=0.02)
+    assert named["dnl_lsb"] == pytest.approx(128, abs=0.02)
     assert named["dnl_code"] == 127
-    assert swapped["dnl"][[62, 190]] == pytest.approx([64, 64], abs=1e-6)
+    assert swapped["dnl"][[62, 190]] == pytest.approx([64, 64], abs=0.02)
     assert named["missing_codes"] == 1
-    assert named["inl_lsb"] == pytest.approx(64, abs=1e-6)
+    assert named["inl_lsb"] == pytest.approx(64, abs=0.02)
     assert named["inl_code"] == 64
+
+
+def test_swapped_groups_on_a_bent_plate():
+    # read on one sample, the 64 LSB steps come out 3% short; the second passes read each far
+    # code near vcm, where the plate is straight, and the gain pair's own bend at 8 LSB (0.05%)
+    # is what remains
+    bent = table("weights_swapped_bent.dat")
+    named = weights.figures(weights.measure(bent))
+    assert named["weight_6"] == pytest.approx(128, abs=0.1)
+    assert named["weight_7"] == pytest.approx(64, abs=0.1)
+    first_pass = {name: values[:len(weights.SCHEDULE)] for name, values in bent.items()}
+    assert weights.figures(weights.measure(first_pass))["weight_7"] > 65
+
+
+def test_second_pass_rows_checked():
+    other_entry = table("weights_swapped.dat")
+    other_entry["entry"][20] = 16
+    with pytest.raises(MeasureError):
+        weights.measure(other_entry)
+    other_code = table("weights_swapped.dat")
+    other_code["code"][20] = 63
+    with pytest.raises(MeasureError):
+        weights.measure(other_code)
+    third_pass = {name: np.append(values, values[[20, 20]]) for name, values in table("weights_swapped.dat").items()}
+    with pytest.raises(MeasureError):
+        weights.measure(third_pass)
 
 
 def test_zero_width_is_missing():

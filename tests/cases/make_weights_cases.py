@@ -27,18 +27,46 @@ def level(weights, code):
     return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
 
 
-def weights_case(name, weights, gain=0.95, vref=0.9):
+def weights_case(name, weights, gain=0.95, vref=0.9, bend=0.0):
+    """bend compresses the plate's step far from vcm: by that share at 64 LSB, growing as its square"""
     lsb = vref / 256
+
+    def plate(offset_lsb):
+        return gain * offset_lsb * (1 - bend * (offset_lsb / 64) ** 2) * lsb
+
+    rows = []
+    for number, (code, sampled) in enumerate(schedule()):
+        cycle = number // 2
+        when = FIRST + cycle * CYCLE + READS[number % 2]
+        vin = sampled * lsb
+        offset = INJECTION + (SAMPLE_SPREAD * (cycle % 3 + 1) if cycle < 8 else 0.0)
+        refp = VCM + DRIFT * when
+        top = refp + offset + plate(level(weights, code) - sampled)
+        rows.append([when, number, code, vin, vref, top, refp])
+
+    # the deck's second passes: a carry code read more than 2 LSB from vcm is read again on a
+    # sample of its own at the level that its last reading implies, with the gain as measured
+    measured = ((rows[16][5] - rows[16][6]) - (rows[18][5] - rows[18][6])) / (rows[18][3] - rows[16][3])
+    latest = list(range(16))
+    cycle = 10
+    for _ in range(2):
+        for entry in range(16):
+            last = rows[latest[entry]]
+            shift = (last[5] - last[6]) / measured
+            if abs(shift) > 2 * lsb:
+                code = last[2]
+                when = FIRST + cycle * CYCLE + READS[0]
+                vin = last[3] + shift
+                refp = VCM + DRIFT * when
+                top = refp + INJECTION + SAMPLE_SPREAD * (cycle % 3 + 1) + plate(level(weights, code) - vin / lsb)
+                latest[entry] = len(rows)
+                rows.append([when, entry, code, vin, vref, top, refp])
+                cycle += 1
+
     with open(HERE / name, "w", encoding="ascii") as out:
-        out.write(" time code vin_v vref_v top_v refp_v\n")
-        for number, (code, sampled) in enumerate(schedule()):
-            cycle = number // 2
-            when = FIRST + cycle * CYCLE + READS[number % 2]
-            vin = sampled * lsb
-            offset = INJECTION + (SAMPLE_SPREAD * (cycle % 3 + 1) if cycle < 8 else 0.0)
-            refp = VCM + DRIFT * when
-            top = refp + offset + gain * (level(weights, code) * lsb - vin)
-            out.write(" ".join(f"{value: .10e}" for value in (when, code, vin, vref, top, refp)) + "\n")
+        out.write(" time entry code vin_v vref_v top_v refp_v\n")
+        for row in rows:
+            out.write(" ".join(f"{value: .10e}" for value in row) + "\n")
 
 
 def changed(**groups):
@@ -56,6 +84,9 @@ def main():
 
     # the drive lines of the 128-unit and 64-unit groups exchanged
     weights_case("weights_swapped.dat", changed(w6=128.0, w7=64.0))
+
+    # the same array on a plate whose step is 3% short at 64 LSB from vcm
+    weights_case("weights_swapped_bent.dat", changed(w6=128.0, w7=64.0), bend=0.03)
 
 
 if __name__ == "__main__":
