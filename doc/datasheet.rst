@@ -202,7 +202,10 @@ where the converter makes its decisions. For each carry from code 2^k - 1 to
 codes are applied on that one sample, and TOP - REFP is read 10 us after each
 code's edge. The plate gain, from code 16 sampled at 8 and at 24 LSB, scales
 the steps to LSB of VREF / 256, so the nine weights sum to 256 and the top
-plate's parasitic does not enter. The transition level of each code is the sum
+plate's parasitic does not enter. A carry code whose reading lands more than
+2 LSB from VCM, which only a broken array gives, is read again on a sample of
+its own at the input level that its first reading implies, at most twice,
+because the plate's load is not linear far from VCM. The transition level of each code is the sum
 of its set bits' weights. DNL is the width of codes 1 to 254 less 1 LSB, INL
 is the distance from the line through the first and last transitions
 (endpoint INL), and a code of zero width or less is missing.

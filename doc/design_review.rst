@@ -238,7 +238,10 @@ names that part, and the part stands in ``signoff/pending``.
        16 LSB apart, not 1 LSB, because a 1 LSB pair moved the gain by up to
        0.5% with the time step. The gain pair sits at a low code, because at
        code 128 the swapped-array fault put TOP 240 mV from VCM, where the
-       gain read 3% high.
+       gain read 3% high. A carry code read more than 2 LSB from VCM is read
+       again on a sample of its own near its own level (at most two more
+       passes), because the swapped array's codes 64, 127 and 128 land about
+       63 LSB from VCM whatever the sample.
      - ``make ideal-array`` (``benches/ideal_array.toml``, in ``make check``)
        runs the deck on the dac with ideal 6.32 fF units at every corner and
        holds the eight carries within 0.1 LSB of ideal. In the clean-clone CI run of commit 4d6ecb9 the worst
@@ -347,13 +350,17 @@ covered by the run or test in its last column.
        decision time beyond the half period loses the decisions on residues
        below v_min, and swapped weights move codes by 64 LSB. The model
        bench prints every parameter and v_min at each corner. The model bench
-       was run by hand at each corner on a copy with the dac fault applied:
-       ``model_agreement`` held at tt and ss (1 LSB) and missed by one at ff
-       (2 LSB, at 0.9 V), because the swapped array's carries 6 and 7 are read
-       about 63 LSB from VCM (design failures, plate gain read far from the
-       common level). Before the gain pair moved to a low code, the same run
-       at tt gave 8 LSB. The fault itself is caught by ``dnl``: 127.2 to
-       128.8 LSB at the three corners in the clean-clone CI run of commit 4d6ecb9.
+       was run by hand at each corner on a copy with the dac fault applied
+       (``signoff sim signoff/pitch_lift.toml model --corner NAME``, main at
+       commit 25cc249, which adds the weights deck's second passes): the weights
+       deck read the swapped groups as 128.00, 128.01 and 128.01 LSB (bit 6)
+       and 64.001, 64.013 and 64.024 LSB (bit 7) at tt, ss and ff, and
+       ``model_agreement`` held at 0, 1 and 1 LSB. Before the second passes the
+       same runs gave 1, 1 and 2 LSB, because codes 64, 127 and 128 were read
+       about 63 LSB from VCM (design failures, carries read far from the
+       common level), and before the gain pair moved to a low code, 8 LSB at
+       tt. The fault itself is caught by ``dnl``: 127.2 to 128.8 LSB at the
+       three corners in the clean-clone CI run of commit 4d6ecb9.
    * - D2
      - The logic bench passed two broken controllers, one that samples only
        once after EN and one that clocks the comparator booster in every

@@ -240,9 +240,19 @@ The weights deck then took the plate gain from code 128 sampled at 120 and
 TOP sat about 240 mV below VCM, where the plate's load is not the one near
 VCM. The gain read 0.975 against 0.946, every weight shrank by 3%, and the
 model's codes missed the transistors' by 8 LSB at tt. The gain pair is now
-code 16 at 8 and 24 LSB, which no error in the high groups can move. The
-swapped array's carries 6 and 7 are still read about 63 LSB from VCM, which
-costs about 1 LSB in the weight of bit 7 (63.07 LSB for 64 units at tt).
+code 16 at 8 and 24 LSB, which no error in the high groups can move.
+
+Carries read far from the common level
+--------------------------------------
+
+With the gain pair mended, the swapped array's codes 64, 127 and 128 were
+still read about 63 LSB from VCM, because no one sample puts both codes of a
+carry near VCM when the carry is 65 or -127 LSB wide. Bit 7 read 63.07 LSB for
+64 units at tt, and the model missed the transistors by 2 LSB at ff. The deck
+now reads any carry code that lands more than 2 LSB from VCM again, on a
+sample of its own at the input level that its first reading implies, at most
+twice. Bit 7 then read 64.001 to 64.024 LSB at the three corners, and a sound
+array takes no second pass.
 
 Logic at 0.9 V stopped the simulator
 ------------------------------------
