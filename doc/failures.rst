@@ -267,5 +267,7 @@ right states but advanced only 60 us of a 2.4 ms run in 14 CPU-minutes. Gear
 with KLU, time points every 2 ns for 20 ns after every source edge and a 10 us
 maximum step ran through twice in about 7 minutes with every compared bit
 matching the RTL, while the same deck with the maximum step written as 1e-05
-stopped on a NaN at 301 us every time. The run is kept as ``make gate-level``
+stopped on a NaN at 301 us every time. A 1 fF shunt capacitor on every node
+(the simulator's cshunt option) stopped with a time step too small on the CMP
+input at 520 us after 1.7 CPU-minutes. The run is kept as ``make gate-level``
 outside CI and stands in the pending list.
