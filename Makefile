@@ -11,6 +11,7 @@ COSIM_WRAPPER := tb/sar_ctrl_cosim.sv
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/core.gds
+REFERENCE_GDS := build/layout/reference.gds
 
 .PHONY: all cosim layout layout-png rules logic-enable logic-random-start logic flow test check conversion \
 	model conversion-shifted crossings offset-shifter-sources ideal-array gate-level plots signoff clean
@@ -28,7 +29,7 @@ $(COSIM_LIB): $(RTL) $(COSIM_WRAPPER)
 	test -f $(COSIM_DIR)/.so || { tail -40 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(REFERENCE_GDS)
 
 # Magic goes on past a Tcl error and exits 0, so the GDS it writes last is the proof of a good run
 $(CORE_GDS): layout/core.tcl
@@ -37,13 +38,24 @@ $(CORE_GDS): layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -f $@ || { tail -40 build/layout/magic.log; exit 1; }
 
-rules: $(CORE_GDS)
-	$(PYTHON) layout/rules.py $(CORE_GDS)
+$(REFERENCE_GDS): layout/reference.tcl layout/rhigh_marks.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/reference.tcl < /dev/null > build/layout/reference.log 2>&1
+	test -f $@ || { tail -40 build/layout/reference.log; exit 1; }
+	$(PYTHON) layout/rhigh_marks.py $@ || { rm -f $@; exit 1; }
 
-layout-png: doc/core_layout.png
+rules: $(CORE_GDS) $(REFERENCE_GDS)
+	$(PYTHON) layout/rules.py $(CORE_GDS)
+	$(PYTHON) layout/rules.py $(REFERENCE_GDS)
+
+layout-png: doc/core_layout.png doc/reference_layout.png
 
 doc/core_layout.png: $(CORE_GDS) layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $(CORE_GDS) $@
+
+doc/reference_layout.png: $(REFERENCE_GDS) layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $(REFERENCE_GDS) $@
 
 # Icarus runs of sar_ctrl alone: tb/sar_ctrl_NAME_tb.sv gives build/logic/NAME.log
 logic-enable: build/logic/enable.log
@@ -115,7 +127,7 @@ ideal-array: layout $(IDEAL_DAC)
 
 # one configuration after the other, so that their runs do not share the cores
 signoff: cosim layout
-	status=0; for config in signoff/core.toml signoff/pitch_lift.toml; do \
+	status=0; for config in signoff/core.toml signoff/reference.toml signoff/pitch_lift.toml; do \
 		signoff run $$config || status=1; done; exit $$status
 
 # the datasheet's tables and plots from a whole run of the models' configuration

@@ -67,19 +67,4 @@ xmcb VCAS VP VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xncb VCAS VCAS VSS VSS sg13_hv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xccb VCAS VSS cap_cmim w=6u l=6u
 
-* estimated wire loads
-cen EN VSS 5f
-cenb ENB VSS 2f
-cvp VP VSS 10f
-cvn VN VSS 10f
-cvr VR VSS 10f
-cidle IDLE VSS 2f
-cidleb IDLEB VSS 2f
-cvcas VCAS VSS 5f
-cmid SINK_MID VSS 2f
-cisc ISRC_CORE VSS 20f
-cikc ISNK_CORE VSS 20f
-cisd ISRC_DAC VSS 20f
-cikd ISNK_DAC VSS 20f
-
 .ends reference

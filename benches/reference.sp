@@ -1,0 +1,44 @@
+reference output currents into their consumers' diodes
+.include ../analog/reference.spice
+
+* supply ramped from zero with enable low, so that no operating point is needed
+vdd vdd 0 pwl(0 0 20u {vdd})
+ven en 0 pwl(0 0 50u 0 50.05u {vdd})
+
+xref vdd 0 en isrc_core isnk_core isrc_dac isnk_dac reference
+
+* loads: the diodes of the core and the dac, the core's boosted rail idle at vdd
+vmsc isrc_core srccore 0
+vmkc snkcore isnk_core 0
+vmsd isrc_dac srcdac 0
+vmkd snkdac isnk_dac 0
+xnb1 srccore srccore 0 0 sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb2 srccore srccore 0 0 sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb1 snkcore snkcore vdd vdd sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb2 snkcore snkcore vdd vdd sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsrc srcdac srcdac 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmsnk snkdac snkdac vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+
+.control
+set num_threads=1
+save i(vmsc) i(vmkc) i(vmsd) i(vmkd) i(vdd)
+tran 0.1u 1m 0 0.5u uic
+
+* the last 100 us, well after the 300 us that the wake-up row allows
+meas tran isrc_dac avg i(vmsd) from=0.9m to=1m
+meas tran isnk_dac avg i(vmkd) from=0.9m to=1m
+meas tran isrc_core avg i(vmsc) from=0.9m to=1m
+meas tran isnk_core avg i(vmkc) from=0.9m to=1m
+meas tran ivdd avg i(vdd) from=0.9m to=1m
+let unit_na = isrc_dac*1e9
+let isnk_dac_na = isnk_dac*1e9
+let isrc_core_na = isrc_core*1e9
+let isnk_core_na = isnk_core*1e9
+let vdd_na = -ivdd*1e9
+echo "unit_na = $&unit_na"
+echo "isnk_dac_na = $&isnk_dac_na"
+echo "isrc_core_na = $&isrc_core_na"
+echo "isnk_core_na = $&isnk_core_na"
+echo "vdd_na = $&vdd_na"
+.endc
+.end

@@ -1,0 +1,344 @@
+# drawing primitives, in um on a 5 nm grid
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc horizontal {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    paint_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vertical {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    paint_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# cut between metal<level> and the metal above, with a pad on both metals
+proc via {level x y {width 0.2} {height 0.2} {enclosure 0.05}} {
+    set half_width [expr {$width / 2.0 + $enclosure}]
+    set half_height [expr {$height / 2.0 + $enclosure}]
+    foreach metal [list metal$level metal[expr {$level + 1}]] {
+        paint_rect $metal [expr {$x - $half_width}] [expr {$y - $half_height}] \
+            [expr {$x + $half_width}] [expr {$y + $half_height}]
+    }
+    paint_rect via$level [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# cuts from metal<from> up to metal<to>, with 0.4 um landings on the metals between
+proc via_stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level > $from} {
+            paint_rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+        via $level $x $y
+    }
+}
+
+proc substrate_tie {x1 x2 y} {
+    paint_rect hvpsd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    paint_rect hvpsc [expr {$x1 + 0.18}] [expr {$y - 0.12}] [expr {$x2 - 0.18}] [expr {$y + 0.12}]
+    horizontal metal1 [expr {$x1 + 0.13}] [expr {$x2 - 0.13}] $y 0.34
+}
+
+# n-well tap, inside a well painted by the caller
+proc well_tap {x1 x2 y} {
+    paint_rect hvnsd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    paint_rect hvnsc [expr {$x1 + 0.18}] [expr {$y - 0.12}] [expr {$x2 - 0.18}] [expr {$y + 0.12}]
+    horizontal metal1 [expr {$x1 + 0.13}] [expr {$x2 - 0.13}] $y 0.34
+}
+
+proc terminal {instance pin} {
+    goto $instance/$pin
+    return [lrange [box values] 0 1]
+}
+
+proc place {cell instance x y} {
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    identify $instance
+}
+
+# generated transistor with its gate contact on top, and its outline and pins
+# measured on a probe instance at the origin
+proc transistor {type width length} {
+    global shapes
+    set key "$type $width $length"
+    if {![info exists shapes($key)]} {
+        set cell [magic::gencell_makecell sg13g2::$type w $width l $length \
+            viasrc 0 viadrn 0 viagate 0 topc 1 botc 0]
+        place $cell probe 0 0
+        select cell probe
+        lassign [box values] - bottom - top
+        set shape [dict create cell $cell bottom $bottom top $top]
+        foreach pin {D S G} {
+            dict set shape $pin [terminal probe $pin]
+        }
+        select cell probe
+        delete
+        set shapes($key) $shape
+    }
+    return $shapes($key)
+}
+
+# rows of transistors with their own tracks: source and drain nets on Metal2 below the
+# row, gate nets on Metal2 above it, every pin on a Metal1 drop with one via to its track
+
+set track_pitch 0.7
+set strip_gap 1.0
+set tracks {}
+
+proc hook {x y track_y} {
+    vertical metal1 $x $y $track_y 0.26
+    via 1 $x $track_y
+}
+
+# devices left to right, each {name type width length left gate right}; returns the top
+# and the right end
+proc draw_row {devices bottom} {
+    global track_pitch strip_gap tracks
+    set pin_nets {}
+    set gate_nets {}
+    set below 0.0
+    set above 0.0
+    foreach device $devices {
+        lassign $device - type width length left gate right
+        set shape [transistor $type $width $length]
+        foreach net [list $left $right] {
+            if {$net ni $pin_nets} {
+                lappend pin_nets $net
+            }
+        }
+        if {$gate ni $gate_nets} {
+            lappend gate_nets $gate
+        }
+        set below [expr {max($below, -[dict get $shape bottom])}]
+        set above [expr {max($above, [lindex [dict get $shape G] 1])}]
+    }
+
+    set pin_tracks [dict create]
+    foreach net $pin_nets {
+        dict set pin_tracks $net [expr {$bottom + [dict size $pin_tracks] * $track_pitch + 0.35}]
+    }
+    set y [expr {$bottom + [llength $pin_nets] * $track_pitch + 0.5 + $below}]
+    set gate_tracks [dict create]
+    foreach net $gate_nets {
+        dict set gate_tracks $net [expr {$y + $above + 0.6 + [dict size $gate_tracks] * $track_pitch}]
+    }
+
+    set cursor 2.0
+    set reach [dict create]
+    foreach device $devices {
+        lassign $device name type width length left gate right
+        set shape [transistor $type $width $length]
+        set x [expr {$cursor - [lindex [dict get $shape D] 0]}]
+        place [dict get $shape cell] $name $x $y
+        foreach pin {D G S} net [list $left $gate $right] {
+            lassign [terminal $name $pin] pin_x pin_y
+            if {$pin eq "G"} {
+                set track [dict get $gate_tracks $net]
+                dict lappend reach gate,$net $pin_x
+            } else {
+                set track [dict get $pin_tracks $net]
+                dict lappend reach pin,$net $pin_x
+            }
+            hook $pin_x $pin_y $track
+        }
+        set cursor [expr {$x + [lindex [dict get $shape S] 0] + $strip_gap}]
+    }
+
+    foreach side {pin gate} {
+        dict for {net track} [set ${side}_tracks] {
+            lappend tracks [list $net $track [::tcl::mathfunc::min {*}[dict get $reach $side,$net]]]
+        }
+    }
+    return [list [expr {$y + $above + 0.25 + [llength $gate_nets] * $track_pitch}] $cursor]
+}
+
+load reference
+
+# degeneration resistor, eight rhigh segments joined end to end at the bank's sides
+set bank [magic::gencell_makecell sg13g2::rhigh w 0.5 l 140 nx 8 bar 0 vias 0]
+place $bank xr 0 0
+select cell xr
+clockwise 90
+move to 0um 0um
+select cell xr
+lassign [box values] - - bank_right bank_top
+set ring_inset [lindex [terminal xr B] 0]
+foreach {first second} {R2_0 R2_1 R2_2 R2_3 R2_4 R2_5 R2_6 R2_7 R1_1 R1_2 R1_3 R1_4 R1_5 R1_6} {
+    lassign [terminal xr $first] x y1
+    lassign [terminal xr $second] - y2
+    vertical metal1 $x [expr {$y1 + 0.15}] [expr {$y2 - 0.15}] 0.3
+}
+foreach {pin net} {R1_0 VR R1_7 VSS} {
+    lassign [terminal xr $pin] x y
+    via 1 $x $y
+    lappend tracks [list $net $y $x]
+}
+set ring_y [expr {$bank_top - $ring_inset}]
+
+# multiplier pair common-centroid, units of 1 and 4 centred on one point, dummies at the ends
+set multiplier {
+    {dummy_pair1 sg13_hv_nmos 8 8 VSS VSS VSS}
+    {xm2a sg13_hv_nmos 8 8 VP VN VR}
+    {xm2b sg13_hv_nmos 8 8 VP VN VR}
+    {xm1a sg13_hv_nmos 8 8 VN VN VSS}
+    {xm2c sg13_hv_nmos 8 8 VP VN VR}
+    {xm2d sg13_hv_nmos 8 8 VP VN VR}
+    {xm2e sg13_hv_nmos 8 8 VP VN VR}
+    {xm2f sg13_hv_nmos 8 8 VP VN VR}
+    {xm1b sg13_hv_nmos 8 8 VN VN VSS}
+    {xm2g sg13_hv_nmos 8 8 VP VN VR}
+    {xm2h sg13_hv_nmos 8 8 VP VN VR}
+    {dummy_pair2 sg13_hv_nmos 8 8 VSS VSS VSS}
+}
+lassign [draw_row $multiplier [expr {$bank_top + 0.6}]] top rows_end
+set tie_lower [expr {$top + 0.5}]
+
+# sinks, cascode, cascode bias diode, clamp, idle detector and enable inverter
+# xkcc is drawn as two halves, which LVS merges
+set sinks {
+    {dummy_sink1 sg13_hv_nmos 8 8 VSS VSS VSS}
+    {xkca sg13_hv_nmos 8 8 SINK_MID VN VSS}
+    {xkd sg13_hv_nmos 8 8 ISNK_DAC VN VSS}
+    {xkcb sg13_hv_nmos 8 8 SINK_MID VN VSS}
+    {dummy_sink2 sg13_hv_nmos 8 8 VSS VSS VSS}
+    {xkcc1 sg13_hv_nmos 8 1 ISNK_CORE VCAS SINK_MID}
+    {xkcc2 sg13_hv_nmos 8 1 SINK_MID VCAS ISNK_CORE}
+    {xncb sg13_hv_nmos 0.3 40 VCAS VCAS VSS}
+    {xnoff sg13_hv_nmos 0.5 1 VN ENB VSS}
+    {xnid sg13_hv_nmos 0.5 2 IDLE VN VSS}
+    {xnib sg13_hv_nmos 0.5 1 IDLEB IDLE VSS}
+    {xnei sg13_hv_nmos 0.5 1 ENB EN VSS}
+}
+lassign [draw_row $sinks [expr {$tie_lower + 0.8}]] top end
+set rows_end [expr {max($rows_end, $end)}]
+set tie_upper [expr {$top + 0.5}]
+set well_bottom [expr {$tie_upper + 1.3}]
+
+# pmos mirror and sources centred on xsd, then the cascode bias source and the small devices
+set mirror {
+    {dummy_mirror1 sg13_hv_pmos 8 2 VDD VDD VDD}
+    {xsca sg13_hv_pmos 8 2 ISRC_CORE VP VDD}
+    {xm3a sg13_hv_pmos 8 2 VP VP VDD}
+    {xm4a sg13_hv_pmos 8 2 VN VP VDD}
+    {xsd sg13_hv_pmos 8 2 ISRC_DAC VP VDD}
+    {xm4b sg13_hv_pmos 8 2 VN VP VDD}
+    {xm3b sg13_hv_pmos 8 2 VP VP VDD}
+    {xscb sg13_hv_pmos 8 2 ISRC_CORE VP VDD}
+    {dummy_mirror2 sg13_hv_pmos 8 2 VDD VDD VDD}
+    {xmcb sg13_hv_pmos 4 2 VCAS VP VDD}
+    {xmoff sg13_hv_pmos 0.5 1 VP EN VDD}
+    {xmei sg13_hv_pmos 0.5 1 ENB EN VDD}
+    {xmid sg13_hv_pmos 0.3 20 IDLE VN VP}
+    {xmib sg13_hv_pmos 0.5 1 IDLEB IDLE VDD}
+    {xmk1 sg13_hv_pmos 0.5 1 KICK ENB VDD}
+    {xmk2 sg13_hv_pmos 0.5 1 VN IDLEB KICK}
+}
+lassign [draw_row $mirror [expr {$tie_upper + 0.8}]] top end
+set rows_end [expr {max($rows_end, $end)}]
+set tap_y [expr {$top + 0.5}]
+set well_top [expr {$tap_y + 1.0}]
+set block_top [expr {$well_top + 0.5}]
+
+# one Metal3 trunk a net, right of the rows; the capacitor sits over the trunks from VCAS to VSS
+set edge [expr {$rows_end + 0.5}]
+set trunks [dict create]
+foreach net {VCAS VR VN VP SINK_MID KICK IDLE IDLEB ENB VSS VDD EN ISRC_CORE ISNK_CORE
+        ISRC_DAC ISNK_DAC} {
+    set width [expr {$net in {VSS VDD} ? 1.0 : 0.5}]
+    dict set trunks $net [list [expr {$edge + $width / 2.0}] $width]
+    set edge [expr {$edge + $width + 0.8}]
+}
+set right [expr {max($edge + 0.2, $bank_right)}]
+if {[lindex [dict get $trunks ISNK_DAC] 0] > $bank_right - 2.0} {
+    error "the trunks reach the resistor's pins"
+}
+
+set ends [dict create]
+foreach track $tracks {
+    lassign $track net y from
+    lassign [dict get $trunks $net] x
+    horizontal metal2 [expr {min($from, $x) - 0.15}] [expr {max($from, $x) + 0.15}] $y 0.3
+    via 2 $x $y
+    dict lappend ends $net $y
+}
+
+# substrate ties and the well tap, run out to their trunks
+lassign [dict get $trunks VSS] vss_x
+lassign [dict get $trunks VDD] vdd_x
+foreach y [list $tie_lower $tie_upper] {
+    substrate_tie 0 [expr {$vss_x + 0.5}] $y
+    via_stack $vss_x $y 1 3
+    dict lappend ends VSS $y
+}
+via_stack $vss_x $ring_y 1 3
+dict lappend ends VSS $ring_y
+paint_rect nwell 0 $well_bottom $right $well_top
+well_tap 1.0 [expr {$vdd_x + 0.5}] $tap_y
+via_stack $vdd_x $tap_y 1 3
+dict lappend ends VDD $tap_y
+
+# cascode hold capacitor: top plate to the VCAS trunk, bottom plate to the VSS trunk
+set cap [magic::gencell_makecell sg13g2::cap_cmim w 6 l 6]
+lassign [dict get $trunks VCAS] pad_x
+set cap_y [expr {($tie_lower + $tie_upper) / 2.0}]
+place $cap xccb 0 0
+select cell xccb
+lassign [box values] - - plate
+delete
+set cap_x [expr {$pad_x + $plate + 2.5}]
+if {$cap_x + $plate + 1.5 > $vss_x} {
+    error "the capacitor's bottom plate reaches past the VSS trunk"
+}
+place $cap xccb $cap_x $cap_y
+paint_rect metal6 [expr {$pad_x - 1.5}] [expr {$cap_y - 1.5}] $cap_x [expr {$cap_y + 1.5}]
+paint_rect metal5 [expr {$pad_x - 1.5}] [expr {$cap_y - 1.5}] [expr {$pad_x + 1.5}] [expr {$cap_y + 1.5}]
+paint_rect via5 [expr {$pad_x - 1.1}] [expr {$cap_y - 1.1}] [expr {$pad_x + 1.1}] [expr {$cap_y + 1.1}]
+via 4 $pad_x $cap_y 0.3 0.3
+via 3 $pad_x $cap_y 0.3 0.3
+dict lappend ends VCAS $cap_y
+paint_rect metal5 [expr {$cap_x + $plate - 0.1}] [expr {$cap_y - 0.5}] \
+    [expr {$vss_x + 0.5}] [expr {$cap_y + 0.5}]
+via 4 $vss_x $cap_y 0.9 0.9
+via 3 $vss_x $cap_y 0.9 0.3
+dict lappend ends VSS $cap_y
+
+# trunks, the ports up to the top edge
+set ports {VDD VSS EN ISRC_CORE ISNK_CORE ISRC_DAC ISNK_DAC}
+dict for {net trunk} $trunks {
+    lassign $trunk x width
+    set span [dict get $ends $net]
+    set low [expr {[::tcl::mathfunc::min {*}$span] - 0.25}]
+    set high [expr {[::tcl::mathfunc::max {*}$span] + 0.25}]
+    if {$net in $ports} {
+        set high $block_top
+        box values [snap [expr {$x - $width / 2.0}]]um [snap [expr {$high - 0.5}]]um \
+            [snap [expr {$x + $width / 2.0}]]um [snap $high]um
+        label $net center metal3
+    }
+    vertical metal3 $x $low $high $width
+}
+
+set index 0
+foreach net $ports {
+    findlabel $net
+    port make [incr index]
+    if {[port $index name] ne $net} {
+        error "no label for the port $net"
+    }
+}
+
+file mkdir build/layout
+gds write build/layout/reference.gds
+quit -noprompt
