@@ -245,8 +245,8 @@ set mirror {
     {xmk1 sg13_hv_pmos 0.5 1 KICK ENB VDD}
     {xmk2 sg13_hv_pmos 0.5 1 VN IDLEB KICK}
 }
-lassign [draw_row $mirror [expr {$tie_upper + 0.8}]] top end
-set rows_end [expr {max($rows_end, $end)}]
+lassign [draw_row $mirror [expr {$tie_upper + 0.8}]] top well_right
+set rows_end [expr {max($rows_end, $well_right)}]
 set tap_y [expr {$top + 0.5}]
 set well_top [expr {$tap_y + 1.0}]
 set block_top [expr {$well_top + 0.5}]
@@ -260,7 +260,6 @@ foreach net {VCAS VR VN VP SINK_MID KICK IDLE IDLEB ENB VSS VDD EN ISRC_CORE ISN
     dict set trunks $net [list [expr {$edge + $width / 2.0}] $width]
     set edge [expr {$edge + $width + 0.8}]
 }
-set right [expr {max($edge + 0.2, $bank_right)}]
 if {[lindex [dict get $trunks ISNK_DAC] 0] > $bank_right - 2.0} {
     error "the trunks reach the resistor's pins"
 }
@@ -284,8 +283,9 @@ foreach y [list $tie_lower $tie_upper] {
 }
 via_stack $vss_x $ring_y 1 3
 dict lappend ends VSS $ring_y
-paint_rect nwell 0 $well_bottom $right $well_top
-well_tap 1.0 [expr {$vdd_x + 0.5}] $tap_y
+paint_rect nwell 0 $well_bottom $well_right $well_top
+well_tap 1.0 [expr {$well_right - 1.0}] $tap_y
+horizontal metal1 [expr {$well_right - 1.5}] [expr {$vdd_x + 0.5}] $tap_y 0.34
 via_stack $vdd_x $tap_y 1 3
 dict lappend ends VDD $tap_y
 
