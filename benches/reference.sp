@@ -1,9 +1,9 @@
-reference output currents into their consumers' diodes
+reference output currents into their consumers' diodes after a slow supply ramp
 .include ../analog/reference.spice
 
-* supply ramped from zero with enable low, so that no operating point is needed
-vdd vdd 0 pwl(0 0 20u {vdd})
-ven en 0 pwl(0 0 50u 0 50.05u {vdd})
+* 1 ms supply ramp with enable high, so that the loop must start on its own
+vdd vdd 0 pwl(0 0 1m {vdd})
+ren vdd en 10k
 
 xref vdd 0 en isrc_core isnk_core isrc_dac isnk_dac reference
 
@@ -22,14 +22,14 @@ xmsnk snkdac snkdac vdd vdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.7u pd=
 .control
 set num_threads=1
 save i(vmsc) i(vmkc) i(vmsd) i(vmkd) i(vdd)
-tran 0.1u 1m 0 0.5u uic
+tran 0.1u 3m 0 1u
 
-* the last 100 us, well after the 300 us that the wake-up row allows
-meas tran isrc_dac avg i(vmsd) from=0.9m to=1m
-meas tran isnk_dac avg i(vmkd) from=0.9m to=1m
-meas tran isrc_core avg i(vmsc) from=0.9m to=1m
-meas tran isnk_core avg i(vmkc) from=0.9m to=1m
-meas tran ivdd avg i(vdd) from=0.9m to=1m
+* the last 100 us, 2 ms after the ramp
+meas tran isrc_dac avg i(vmsd) from=2.9m to=3m
+meas tran isnk_dac avg i(vmkd) from=2.9m to=3m
+meas tran isrc_core avg i(vmsc) from=2.9m to=3m
+meas tran isnk_core avg i(vmkc) from=2.9m to=3m
+meas tran ivdd avg i(vdd) from=2.9m to=3m
 let unit_na = isrc_dac*1e9
 let isnk_dac_na = isnk_dac*1e9
 let isrc_core_na = isrc_core*1e9
