@@ -93,7 +93,7 @@ proc transistor {type width length} {
 # rows of transistors with their own tracks: source and drain nets on Metal2 below the
 # row, gate nets on Metal2 above it, every pin on a Metal1 drop with one via to its track
 
-set track_pitch 0.7
+set track_pitch 1.2
 set strip_gap 1.0
 set tracks {}
 
@@ -102,19 +102,21 @@ proc hook {x y track_y} {
     via 1 $x $track_y
 }
 
-# devices left to right, each {name type width length left gate right}; returns the top
-# and the right end
-proc draw_row {devices bottom} {
+# devices left to right, each {name type width length left gate right}, from x = 2 or
+# ending at the given right end; returns the top, the right end and the left end
+proc draw_row {devices bottom {end ""}} {
     global track_pitch strip_gap tracks
     set pin_nets {}
     set gate_nets {}
     set below 0.0
     set above 0.0
+    set span 0.0
     foreach device $devices {
         lassign $device - type width length left gate right
         set shape [transistor $type $width $length]
+        set span [expr {$span + [lindex [dict get $shape S] 0] - [lindex [dict get $shape D] 0] + $strip_gap}]
         foreach net [list $left $right] {
-            if {$net ni $pin_nets} {
+            if {$net ne $gate && $net ni $pin_nets} {
                 lappend pin_nets $net
             }
         }
@@ -135,15 +137,24 @@ proc draw_row {devices bottom} {
         dict set gate_tracks $net [expr {$y + $above + 0.6 + [dict size $gate_tracks] * $track_pitch}]
     }
 
-    set cursor 2.0
+    set cursor [expr {$end eq "" ? 2.0 : $end - $span}]
+    set start $cursor
     set reach [dict create]
     foreach device $devices {
         lassign $device name type width length left gate right
         set shape [transistor $type $width $length]
         set x [expr {$cursor - [lindex [dict get $shape D] 0]}]
         place [dict get $shape cell] $name $x $y
+        lassign [terminal $name G] gate_x gate_y
         foreach pin {D G S} net [list $left $gate $right] {
             lassign [terminal $name $pin] pin_x pin_y
+            if {$pin ne "G" && $net eq $gate} {
+                # diodes and dummies: the strip joins the gate contact in Metal1
+                set side [expr {$gate_x > $pin_x ? 1.0 : -1.0}]
+                paint_rect metal1 [expr {$pin_x - 0.13 * $side}] $pin_y \
+                    [expr {$pin_x + 0.25 * $side}] [expr {$gate_y + 0.08}]
+                continue
+            }
             if {$pin eq "G"} {
                 set track [dict get $gate_tracks $net]
                 dict lappend reach gate,$net $pin_x
@@ -161,7 +172,7 @@ proc draw_row {devices bottom} {
             lappend tracks [list $net $track [::tcl::mathfunc::min {*}[dict get $reach $side,$net]]]
         }
     }
-    return [list [expr {$y + $above + 0.25 + [llength $gate_nets] * $track_pitch}] $cursor]
+    return [list [expr {$y + $above + 0.25 + [llength $gate_nets] * $track_pitch}] $cursor $start]
 }
 
 load reference
@@ -205,9 +216,11 @@ set multiplier {
 lassign [draw_row $multiplier [expr {$bank_top + 0.6}]] top rows_end
 set tie_lower [expr {$top + 0.5}]
 
-# sinks, cascode, cascode bias diode, clamp, idle detector and enable inverter
+# the rows above end where the pair's row ends, so that the small devices sit beside the
+# trunks and the idle detector's nets stay short
 # xkcc is drawn as two halves, which LVS merges
 set sinks {
+    {xncb sg13_hv_nmos 0.3 40 VCAS VCAS VSS}
     {dummy_sink1 sg13_hv_nmos 8 8 VSS VSS VSS}
     {xkca sg13_hv_nmos 8 8 SINK_MID VN VSS}
     {xkd sg13_hv_nmos 8 8 ISNK_DAC VN VSS}
@@ -215,18 +228,16 @@ set sinks {
     {dummy_sink2 sg13_hv_nmos 8 8 VSS VSS VSS}
     {xkcc1 sg13_hv_nmos 8 1 ISNK_CORE VCAS SINK_MID}
     {xkcc2 sg13_hv_nmos 8 1 SINK_MID VCAS ISNK_CORE}
-    {xncb sg13_hv_nmos 0.3 40 VCAS VCAS VSS}
-    {xnoff sg13_hv_nmos 0.5 1 VN ENB VSS}
-    {xnid sg13_hv_nmos 0.5 2 IDLE VN VSS}
-    {xnib sg13_hv_nmos 0.5 1 IDLEB IDLE VSS}
-    {xnei sg13_hv_nmos 0.5 1 ENB EN VSS}
+    {xnei sg13_hv_nmos 0.5 1 VSS EN ENB}
+    {xnoff sg13_hv_nmos 0.5 1 VSS ENB VN}
+    {xnib sg13_hv_nmos 0.5 1 VSS IDLE IDLEB}
+    {xnid sg13_hv_nmos 0.5 2 VSS VN IDLE}
 }
-lassign [draw_row $sinks [expr {$tie_lower + 0.8}]] top end
-set rows_end [expr {max($rows_end, $end)}]
+lassign [draw_row $sinks [expr {$tie_lower + 0.8}] $rows_end] top
 set tie_upper [expr {$top + 0.5}]
 set well_bottom [expr {$tie_upper + 1.3}]
 
-# pmos mirror and sources centred on xsd, then the cascode bias source and the small devices
+# pmos mirror and sources centred on xsd
 set mirror {
     {dummy_mirror1 sg13_hv_pmos 8 2 VDD VDD VDD}
     {xsca sg13_hv_pmos 8 2 ISRC_CORE VP VDD}
@@ -240,13 +251,13 @@ set mirror {
     {xmcb sg13_hv_pmos 4 2 VCAS VP VDD}
     {xmoff sg13_hv_pmos 0.5 1 VP EN VDD}
     {xmei sg13_hv_pmos 0.5 1 ENB EN VDD}
-    {xmid sg13_hv_pmos 0.3 20 IDLE VN VP}
-    {xmib sg13_hv_pmos 0.5 1 IDLEB IDLE VDD}
     {xmk1 sg13_hv_pmos 0.5 1 KICK ENB VDD}
     {xmk2 sg13_hv_pmos 0.5 1 VN IDLEB KICK}
+    {xmib sg13_hv_pmos 0.5 1 VDD IDLE IDLEB}
+    {xmid sg13_hv_pmos 0.3 20 VP VN IDLE}
 }
-lassign [draw_row $mirror [expr {$tie_upper + 0.8}]] top well_right
-set rows_end [expr {max($rows_end, $well_right)}]
+lassign [draw_row $mirror [expr {$tie_upper + 0.8}] $rows_end] top - well_left
+set well_left [expr {$well_left - 2.0}]
 set tap_y [expr {$top + 0.5}]
 set well_top [expr {$tap_y + 1.0}]
 set block_top [expr {$well_top + 0.5}]
@@ -254,7 +265,7 @@ set block_top [expr {$well_top + 0.5}]
 # one Metal3 trunk a net, right of the rows; the capacitor sits over the trunks from VCAS to VSS
 set edge [expr {$rows_end + 0.5}]
 set trunks [dict create]
-foreach net {VCAS VR VN VP SINK_MID KICK IDLE IDLEB ENB VSS VDD EN ISRC_CORE ISNK_CORE
+foreach net {VCAS VR VN SINK_MID ENB KICK IDLEB VP VDD IDLE VSS EN ISRC_CORE ISNK_CORE
         ISRC_DAC ISNK_DAC} {
     set width [expr {$net in {VSS VDD} ? 1.0 : 0.5}]
     dict set trunks $net [list [expr {$edge + $width / 2.0}] $width]
@@ -283,9 +294,9 @@ foreach y [list $tie_lower $tie_upper] {
 }
 via_stack $vss_x $ring_y 1 3
 dict lappend ends VSS $ring_y
-paint_rect nwell 0 $well_bottom $well_right $well_top
-well_tap 1.0 [expr {$well_right - 1.0}] $tap_y
-horizontal metal1 [expr {$well_right - 1.5}] [expr {$vdd_x + 0.5}] $tap_y 0.34
+paint_rect nwell $well_left $well_bottom $rows_end $well_top
+well_tap [expr {$well_left + 1.0}] [expr {$rows_end - 1.0}] $tap_y
+horizontal metal1 [expr {$rows_end - 1.5}] [expr {$vdd_x + 0.5}] $tap_y 0.34
 via_stack $vdd_x $tap_y 1 3
 dict lappend ends VDD $tap_y
 
