@@ -78,8 +78,8 @@ proc transistor {type width length} {
             viasrc 0 viadrn 0 viagate 0 topc 1 botc 0]
         place $cell probe 0 0
         select cell probe
-        lassign [box values] - bottom - top
-        set shape [dict create cell $cell bottom $bottom top $top]
+        lassign [box values] - bottom
+        set shape [dict create cell $cell bottom $bottom]
         foreach pin {D S G} {
             dict set shape $pin [terminal probe $pin]
         }

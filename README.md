@@ -102,7 +102,7 @@ The comparator core (booster with its four 70 um cap_cmim tiles, bias, release d
 its back end) is drawn by one Magic script, `layout/core.tcl`, with the kit's device generators. It measures
 229 x 215 um (49,312 um2). The shifter followers and the boosted latch pair are common-centroid with dummies, and
 substrate ties lie within 10.3 um of every N+ area. Every bench that judges the core simulates its extraction
-with coupling capacitances (`parasitics = "c"`); the reference and the dac stay schematic.
+with coupling capacitances (`parasitics = "c"`); the dac stays schematic.
 
 ![core layout](doc/core_layout.png)
 
@@ -110,12 +110,26 @@ with coupling capacitances (`parasitics = "c"`); the reference and the dac stay 
 netlist at every corner, and two planted faults (tests/faults/). `layout/rules.py` measures the latch-up tie
 distance (LU.b) and the wide-metal spacing rules on the GDS by itself.
 
+The reference is drawn by `layout/reference.tcl`. The eight rhigh segments of the degeneration resistor lie in
+one bank of the kit's generator along the bottom edge, inside its own substrate ring. Above it the multiplier pair
+is one row, common-centroid with dummies at both ends (B B A B B B B A B B), then a row of the sinks, the cascode,
+its bias diode and the small nmos devices, and at the top the pmos mirror row, centred on the dac's source
+(sca m3a m4a sd m4b m3b scb) with dummies, in one well with its tap. Each row carries its source and drain nets on
+Metal2 below it and its gate nets on Metal2 above it, and every net rises to its own Metal3 trunk at the right,
+where the ports leave at the top edge. The rows end beside the trunks, so that the idle detector's nets stay
+short. The block measures 142.9 x 85.4 um (12,204 um2). Magic writes rhigh without nSD and EXTBlock, so
+`layout/rhigh_marks.py` adds both layers to the GDS. `signoff/reference.toml` checks the reference alone: DRC,
+LVS, extraction and the unit current into the dac's diode 2 ms after a 1 ms supply ramp with EN high, at every
+corner.
+
+![reference layout](doc/reference_layout.png)
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: reference, booster, shifter, comparator, core, dac, and the top level pitch_lift |
-| layout/ | the Magic script of the core, the rule measurements and the layout plot |
+| layout/ | the Magic scripts of the core and the reference, the rhigh marker step, the rule measurements and the layout plot |
 | rtl/ | sar_ctrl in SystemVerilog |
 | model/ | the real-number model of the analog top level in SystemVerilog |
 | tb/ | the d_cosim wrapper of sar_ctrl, the Icarus tests of sar_ctrl (enable, random start, reset), the self-checking logic bench around the model, the model's conversion and law testbenches, and the RTL side of the gate-level run |
