@@ -90,8 +90,9 @@ proc transistor {type width length} {
     return $shapes($key)
 }
 
-# rows of transistors with their own tracks: source and drain nets on Metal2 below the
-# row, gate nets on Metal2 above it, every pin on a Metal1 drop with one via to its track
+# rows of transistors with their own tracks: source and drain nets on Metal3 below the
+# row, gate nets on Metal3 above it, every pin on a Metal1 drop with a via stack to its
+# track; Metal3 rather than Metal2 keeps the start-up nets' capacitance to the substrate low
 
 set track_pitch 1.2
 set strip_gap 1.0
@@ -99,7 +100,7 @@ set tracks {}
 
 proc hook {x y track_y} {
     vertical metal1 $x $y $track_y 0.26
-    via 1 $x $track_y
+    via_stack $x $track_y 1 3
 }
 
 # devices left to right, each {name type width length left gate right}, from x = 2 or
@@ -193,7 +194,7 @@ foreach {first second} {R2_0 R2_1 R2_2 R2_3 R2_4 R2_5 R2_6 R2_7 R1_1 R1_2 R1_3 R
 }
 foreach {pin net} {R1_0 VR R1_7 VSS} {
     lassign [terminal xr $pin] x y
-    via 1 $x $y
+    via_stack $x $y 1 3
     lappend tracks [list $net $y $x]
 }
 set ring_y [expr {$bank_top - $ring_inset}]
@@ -262,7 +263,7 @@ set tap_y [expr {$top + 0.5}]
 set well_top [expr {$tap_y + 1.0}]
 set block_top [expr {$well_top + 0.5}]
 
-# one Metal3 trunk a net, right of the rows; the capacitor sits over the trunks from VCAS to VSS
+# one Metal2 trunk a net, right of the rows; the capacitor sits over the trunks from VCAS to VSS
 set edge [expr {$rows_end + 0.5}]
 set trunks [dict create]
 foreach net {VCAS VR VN SINK_MID ENB KICK IDLEB VP VDD IDLE VSS EN ISRC_CORE ISNK_CORE
@@ -279,7 +280,7 @@ set ends [dict create]
 foreach track $tracks {
     lassign $track net y from
     lassign [dict get $trunks $net] x
-    horizontal metal2 [expr {min($from, $x) - 0.15}] [expr {max($from, $x) + 0.15}] $y 0.3
+    horizontal metal3 [expr {min($from, $x) - 0.15}] [expr {max($from, $x) + 0.15}] $y 0.3
     via 2 $x $y
     dict lappend ends $net $y
 }
@@ -289,15 +290,15 @@ lassign [dict get $trunks VSS] vss_x
 lassign [dict get $trunks VDD] vdd_x
 foreach y [list $tie_lower $tie_upper] {
     substrate_tie 0 [expr {$vss_x + 0.5}] $y
-    via_stack $vss_x $y 1 3
+    via_stack $vss_x $y 1 2
     dict lappend ends VSS $y
 }
-via_stack $vss_x $ring_y 1 3
+via_stack $vss_x $ring_y 1 2
 dict lappend ends VSS $ring_y
 paint_rect nwell $well_left $well_bottom $rows_end $well_top
 well_tap [expr {$well_left + 1.0}] [expr {$rows_end - 1.0}] $tap_y
 horizontal metal1 [expr {$rows_end - 1.5}] [expr {$vdd_x + 0.5}] $tap_y 0.34
-via_stack $vdd_x $tap_y 1 3
+via_stack $vdd_x $tap_y 1 2
 dict lappend ends VDD $tap_y
 
 # cascode hold capacitor: top plate to the VCAS trunk, bottom plate to the VSS trunk
@@ -318,11 +319,13 @@ paint_rect metal5 [expr {$pad_x - 1.5}] [expr {$cap_y - 1.5}] [expr {$pad_x + 1.
 paint_rect via5 [expr {$pad_x - 1.1}] [expr {$cap_y - 1.1}] [expr {$pad_x + 1.1}] [expr {$cap_y + 1.1}]
 via 4 $pad_x $cap_y 0.3 0.3
 via 3 $pad_x $cap_y 0.3 0.3
+via 2 $pad_x $cap_y 0.3 0.3
 dict lappend ends VCAS $cap_y
 paint_rect metal5 [expr {$cap_x + $plate - 0.1}] [expr {$cap_y - 0.5}] \
     [expr {$vss_x + 0.5}] [expr {$cap_y + 0.5}]
 via 4 $vss_x $cap_y 0.9 0.9
 via 3 $vss_x $cap_y 0.9 0.3
+via 2 $vss_x $cap_y 0.9 0.3
 dict lappend ends VSS $cap_y
 
 # trunks, the ports up to the top edge
@@ -336,9 +339,9 @@ dict for {net trunk} $trunks {
         set high $block_top
         box values [snap [expr {$x - $width / 2.0}]]um [snap [expr {$high - 0.5}]]um \
             [snap [expr {$x + $width / 2.0}]]um [snap $high]um
-        label $net center metal3
+        label $net center metal2
     }
-    vertical metal3 $x $low $high $width
+    vertical metal2 $x $low $high $width
 }
 
 set index 0

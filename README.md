@@ -115,7 +115,7 @@ one bank of the kit's generator along the bottom edge, inside its own substrate 
 is one row, common-centroid with dummies at both ends (B B A B B B B A B B), then a row of the sinks, the cascode,
 its bias diode and the small nmos devices, and at the top the pmos mirror row, centred on the dac's source
 (sca m3a m4a sd m4b m3b scb) with dummies, in one well with its tap. Each row carries its source and drain nets on
-Metal2 below it and its gate nets on Metal2 above it, and every net rises to its own Metal3 trunk at the right,
+Metal3 below it and its gate nets on Metal3 above it, and every net reaches its own Metal2 trunk at the right,
 where the ports leave at the top edge. The rows end beside the trunks, so that the idle detector's nets stay
 short. The block measures 142.9 x 85.4 um (12,204 um2). Magic writes rhigh without nSD and EXTBlock, so
 `layout/rhigh_marks.py` adds both layers to the GDS. `signoff/reference.toml` checks the reference alone: DRC,
