@@ -11,13 +11,13 @@ ROOT = Path(__file__).resolve().parents[1]
 TARGET = ROOT / "build" / "shifter_sources"
 DEVICE = re.compile(r"^x\w*\s.*\b(sg13_hv_[np]mos|cap_cmim|rhigh|rppd)\b", re.IGNORECASE)
 SHIFTER_OUTPUTS = {"shiftp", "shiftn"}
-SOURCES = 6
+SOURCES = 8
 
 
 def is_shifter_source(line):
-    # pmos 1u/20u with its gate on ISNK_CORE and a shifter output on drain or source
+    # pmos 1u/26.5u with its gate on ISNK_CORE and a shifter output on drain or source
     terminals = line.split()[1:5]
-    return ("sg13_hv_pmos" in line and " l=20u" in line and terminals[1].lower() == "isnk_core"
+    return ("sg13_hv_pmos" in line and " l=26.5u" in line and terminals[1].lower() == "isnk_core"
             and SHIFTER_OUTPUTS & {terminals[0].lower(), terminals[2].lower()})
 
 
