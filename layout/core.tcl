@@ -129,6 +129,7 @@ proc pin_drop {channel net instance pin side} {
 }
 
 # row of devices with its channel of tracks, the tracks listed from the row outward
+# (A|B puts two nets on one track, A left and B right of the axis)
 # items: {NAME TYPE W L LEFT GATE RIGHT}, {dummy TYPE W L NET}, {tap NET}, {tie}, {gap WIDTH}
 # a pmos run between gaps and ties gets one well; returns the far edge of the channel
 proc row {name base facing left items table {centre ""}} {
@@ -182,8 +183,10 @@ proc row {name base facing left items table {centre ""}} {
         set far [expr {$y + $high}]
     }
     set index 0
-    foreach net $table {
-        dict set tracks $name $net [snap [expr {$edge + $step * ($index + 0.5)}]]
+    foreach entry $table {
+        foreach net [split $entry |] {
+            dict set tracks $name $net [snap [expr {$edge + $step * ($index + 0.5)}]]
+        }
         incr index
     }
 
@@ -455,17 +458,16 @@ set strip [expr {$y + 0.3}]
 contact_strip hvpsd [expr {$axis - $inner_ring + 1.6}] $strip [expr {$axis + $inner_ring - 1.6}] [expr {$strip + 0.6}]
 tie_to_sheet [expr {$axis - $inner_ring + 1.6}] $strip [expr {$axis + $inner_ring - 1.6}] [expr {$strip + 0.6}]
 
-# current sources in two columns, P N N P on each, between dummies
-# the drains meet on Metal2 across the axis and climb to the shifter trunks there
+# current sources in two columns between dummies, P N P N on the left and N P N P on the right
+# each drain reaches its shifter trunk on Metal2, the left ones above and the right ones
+# below the strip centre, so that the two never meet across the axis
 set shift_points {SHIFTP {} SHIFTN {}}
-set isnk_points {}
 lassign [lindex [generated pmos 1 26.5 up] 1] x1 y1 x2 y2
 set column_x [expr {3.0 + $x2}]
 set y [expr {$strip + 0.6 + 3.0 - $y1}]
 set well_bottom [expr {$y + $y1}]
-foreach net {dummy SHIFTP SHIFTN SHIFTN SHIFTP dummy} {
-    set index 0
-    foreach side {-1 1} {
+foreach nets {dummy {SHIFTP SHIFTN} {SHIFTN SHIFTP} {SHIFTP SHIFTN} {SHIFTN SHIFTP} dummy} {
+    foreach side {-1 1} net [lrange [concat $nets $nets] 0 1] {
         set name [expr {$net eq "dummy" ? "dummy[incr dummies]" : ($net eq "SHIFTP" ? "xsp" : "xsn")}]
         if {$net ne "dummy"} {
             append name [incr source_count($net)]
@@ -473,10 +475,7 @@ foreach net {dummy SHIFTP SHIFTN SHIFTN SHIFTP dummy} {
         device $name pmos 1 26.5 [expr {$axis + $side * $column_x}] $y up
         set outer [expr {$side < 0 ? "D" : "S"}]
         set inner [expr {$side < 0 ? "S" : "D"}]
-        lassign [terminal $name $outer] x pin_y
-        set outer_x($side) $x
-        horizontal metal1 $x [expr {$axis + $side * ($column_x + $x2 - 0.3)}] $pin_y 0.3
-        lassign [terminal $name $inner] x pin_y
+        lassign [terminal $name $outer] outer_x($side)
         if {$net eq "dummy"} {
             lassign [terminal $name G] gate_x gate_y
             foreach pin {D S} {
@@ -486,13 +485,16 @@ foreach net {dummy SHIFTP SHIFTN SHIFTN SHIFTP dummy} {
             horizontal metal1 [expr {$axis + $side * $column_x - 14.0}] [expr {$axis + $side * $column_x + 14.0}] $gate_y 0.3
             continue
         }
-        horizontal metal1 $x [expr {$axis + $side * 3.2}] $pin_y 0.3
-        via 1 [expr {$axis + $side * 3.2}] $pin_y
+        lassign [terminal $name $inner] x pin_y
+        set jog_x [expr {$axis + $side * 3.2}]
+        set track_y [expr {$pin_y - $side * 0.35}]
+        horizontal metal1 $x $jog_x $pin_y 0.3
+        vertical metal1 $jog_x [expr {min($pin_y, $track_y) - 0.15}] [expr {max($pin_y, $track_y) + 0.15}] 0.3
+        via 1 $jog_x $track_y
+        set trunk_x [expr {$axis + ($net eq "SHIFTP" ? -0.7 : 0.7)}]
+        horizontal metal2 [expr {$jog_x + $side * 0.15}] [expr {$trunk_x - $side * 0.15}] $track_y 0.3
+        dict lappend shift_points $net $track_y
         lappend gates($side) [terminal $name G]
-    }
-    if {$net ne "dummy"} {
-        horizontal metal2 [expr {$axis - 3.35}] [expr {$axis + 3.35}] $pin_y 0.3
-        dict lappend shift_points $net $pin_y
     }
     set y [expr {$y + $y2 - $y1 + 0.4}]
 }
@@ -536,7 +538,7 @@ set y [row latch_n $y down 0 {
     {xbn nmos 0.5 4 TAIL2 LATCHN DECP}
     {xllatchn nmos 1 1 VSS LATCHN VSS}
     {tie}
-} {VSS TAIL2 DECN DECP GUARD1 LATCHN GUARD2 LATCHP GUARD3} $axis]
+} {VSS TAIL2 DECN|DECP GUARD1 LATCHP|LATCHN GUARD2} $axis]
 
 set ring_top [expr {$y + 1.6}]
 ring hvpsd [expr {$axis - $inner_ring}] [expr {$front_bottom + 3.0}] [expr {$axis + $inner_ring}] $ring_top
@@ -561,13 +563,13 @@ set y [matched_row pair_low [expr {$pair_bottom + 1.6}] down $axis {
     {xap3 nmos 4 5 LATCHN SHIFTP TAIL}
     {xap4 nmos 4 5 TAIL SHIFTP LATCHN}
     {xan4 nmos 4 5 TAIL SHIFTN LATCHP}
-} VSS {VSS TAIL LATCHN LATCHP SHIFTN SHIFTP}]
+} VSS {VSS TAIL LATCHN LATCHP SHIFTN SHIFTP GUARD}]
 set y [matched_row pair_high [expr {$y + 0.6}] up $axis {
     {xap1 nmos 4 5 LATCHN SHIFTP TAIL}
     {xan1 nmos 4 5 LATCHP SHIFTN TAIL}
     {xan2 nmos 4 5 TAIL SHIFTN LATCHP}
     {xap2 nmos 4 5 TAIL SHIFTP LATCHN}
-} VSS {VSS TAIL LATCHP LATCHN SHIFTP SHIFTN}]
+} VSS {VSS TAIL LATCHP LATCHN SHIFTP SHIFTN GUARD}]
 set y [row tail $y down 0 {
     {tie}
     {xat1 nmos 1 8 VSS ISRC_CORE TAIL}
