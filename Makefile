@@ -37,8 +37,11 @@ $(CORE_GDS): layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -f $@ || { tail -40 build/layout/magic.log; exit 1; }
 
+# the mirrored pairs are judged on the extracted core, which signoff writes in seconds
 rules: $(CORE_GDS)
 	$(PYTHON) layout/rules.py $(CORE_GDS)
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/balance.py build/extracted/core.spice
 
 layout-png: doc/core_layout.png
 

@@ -45,11 +45,11 @@ proc contact_strip {diffusion x1 y1 x2 y2} {
     paint_rect metal1 [expr {$x1 + 0.13}] [expr {$y1 + 0.13}] [expr {$x2 - 0.13}] [expr {$y2 - 0.13}]
 }
 
-# closed ring of strips 0.6 um wide inside the given outline
-proc ring {diffusion x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + 0.6}] $y2 [expr {$x2 - 0.6}] $y1 $x2 $y2] {
-        contact_strip $diffusion $a $b $c $d
+# closed frame of sides of the given width inside the outline, each drawn by the command
+proc frame {x1 y1 x2 y2 width command} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] $x1 [expr {$y2 - $width}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $width}] $y2 [expr {$x2 - $width}] $y1 $x2 $y2] {
+        {*}$command $a $b $c $d
     }
 }
 
@@ -133,7 +133,7 @@ proc pin_drop {channel net instance pin side} {
 # items: {NAME TYPE W L LEFT GATE RIGHT}, {dummy TYPE W L NET}, {tap NET}, {tie}, {gap WIDTH}
 # a pmos run between gaps and ties gets one well; returns the far edge of the channel
 proc row {name base facing left items table {centre ""}} {
-    global tracks rows dummies
+    global tracks rows dummies mirrored
     set clearance {nmos 0.65 pmos 0.15 tap 0.4 tie 0.4}
     set placed {}
     set cursor 0.0
@@ -183,6 +183,9 @@ proc row {name base facing left items table {centre ""}} {
         set far [expr {$y + $high}]
     }
     set index 0
+    if {$centre ne ""} {
+        dict set mirrored $name [split [join [lsearch -all -inline $table *|*] |] |]
+    }
     foreach entry $table {
         foreach net [split $entry |] {
             dict set tracks $name $net [snap [expr {$edge + $step * ($index + 0.5)}]]
@@ -267,31 +270,76 @@ proc trunk {net x channels {points {}} {ends {}} {width 0.3}} {
     return [list $bottom $top]
 }
 
-# tracks from their first connection to their last; VSS tracks and guards go up to the sheet
-# at both ends, so no trunk may pass there
-proc draw_tracks {} {
-    global tracks reach rows trunks
-    dict for {channel nets} $tracks {
+# tracks from their first connection to their last, guards along their row
+proc span {channel net} {
+    global reach rows
+    if {[string match GUARD* $net]} {
+        lassign [dict get $rows $channel] first - last
+        return [list [expr {$first + 0.5}] [expr {$last - 0.5}]]
+    }
+    if {![dict exists $reach "$channel $net"]} {
+        error "the $net track of $channel has no connection"
+    }
+    set first [tcl::mathfunc::min {*}[dict get $reach "$channel $net"]]
+    set last [tcl::mathfunc::max {*}[dict get $reach "$channel $net"]]
+    if {[dict exists $::mirrored $channel] && [lsearch [dict get $::mirrored $channel] $net] < 0} {
+        # a track of a mirrored row covers its own mirror image within the row
+        lassign [dict get $rows $channel] left - right
+        set centre [expr {($left + $right) / 2.0}]
+        set first [expr {min($first, max(2 * $centre - $last, $left))}]
+        set last [expr {max($last, min(2 * $centre - $first, $right))}]
+    }
+    return [list $first $last]
+}
+
+# VSS tracks and guards go up to the sheet at both ends, which the trunks must then avoid
+proc plan_sheet_vias {} {
+    dict for {channel nets} $::tracks {
         dict for {net y} $nets {
-            if {[string match GUARD* $net]} {
-                lassign [dict get $rows $channel] first - last
-                set first [expr {$first + 0.5}]
-                set last [expr {$last - 0.5}]
-            } elseif {![dict exists $reach "$channel $net"]} {
-                error "the $net track of $channel has no connection"
-            } else {
-                set span [dict get $reach "$channel $net"]
-                set first [tcl::mathfunc::min {*}$span]
-                set last [tcl::mathfunc::max {*}$span]
+            if {$net eq "VSS" || [string match GUARD* $net]} {
+                foreach x [span $channel $net] {
+                    to_sheet $x $y 2
+                }
             }
-            horizontal metal2 [expr {$first - 0.15}] [expr {$last + 0.15}] $y 0.3
-            if {$net ne "VSS" && ![string match GUARD* $net]} {
-                continue
-            }
-            to_sheet $first $y 2
-            to_sheet $last $y 2
         }
     }
+}
+
+proc draw_tracks {} {
+    dict for {channel nets} $::tracks {
+        dict for {net y} $nets {
+            lassign [span $channel $net] first last
+            set middle [expr {($first + $last) / 2.0}]
+            horizontal metal2 [expr {min($first - 0.15, $middle - 0.45)}] [expr {max($last + 0.15, $middle + 0.45)}] $y 0.3
+        }
+    }
+}
+
+# nearest x to the given one where a trunk through the channels meets no other trunk or sheet via
+proc free_x {x channels net {points {}}} {
+    set ys [concat $points [lmap channel $channels {track $channel $net}]]
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    for {set step 0} {$step < 400} {incr step} {
+        set candidate [expr {$x + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.3}]
+        set clear 1
+        foreach other $::trunks {
+            lassign $other - other_x other_bottom other_top width
+            if {abs($candidate - $other_x) < $width / 2.0 + 0.45 && $bottom < $other_top && $top > $other_bottom} {
+                set clear 0
+            }
+        }
+        foreach point $::sheet_vias {
+            lassign $point via_x via_y
+            if {abs($candidate - $via_x) < 0.8 && $via_y > $bottom && $via_y < $top} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            return [snap $candidate]
+        }
+    }
+    error "no room for a $net trunk near x = $x"
 }
 
 proc draw_sheet_vias {} {
@@ -312,6 +360,7 @@ load core
 set tracks [dict create]
 set reach [dict create]
 set rows [dict create]
+set mirrored [dict create]
 set trunks {}
 set sheet_vias {}
 set dummies 0
@@ -431,32 +480,43 @@ foreach strip $strips {
     }
 }
 
-# front end about the pair's axis: followers, current sources, latch, then the pair
-# the whole front lies inside a p+ ring and an n-well ring on VDD, the pair in a second p+ ring
+# front end about the pair's axis, from the band up: the pair and its tail in a p+ ring, then
+# the latch, the current sources and the followers inside a p+ ring and an n-well ring on VDD
 
 set axis [expr {$sheet / 2.0}]
-set front_bottom [expr {$y + 2.5}]
 set inner_ring 34.4
-set y [expr {$front_bottom + 5.0}]
+set outer_ring 37.4
+set pair_bottom [expr {$y + 2.5}]
+set y [row tail [expr {$pair_bottom + 1.6}] up 0 {
+    {tie} {xat1 nmos 1 8 VSS ISRC_CORE TAIL} {xat2 nmos 1 8 TAIL ISRC_CORE VSS}
+    {xat3 nmos 1 8 VSS ISRC_CORE TAIL} {xat4 nmos 1 8 TAIL ISRC_CORE VSS}
+    {xat5 nmos 1 8 VSS ISRC_CORE TAIL} {xat6 nmos 1 8 TAIL ISRC_CORE VSS} {tie}
+} {VSS TAIL ISRC_CORE} $axis]
+set y [matched_row pair_low $y down $axis {
+    {xan3 nmos 4 5 LATCHP SHIFTN TAIL} {xap3 nmos 4 5 LATCHN SHIFTP TAIL}
+    {xap4 nmos 4 5 TAIL SHIFTP LATCHN} {xan4 nmos 4 5 TAIL SHIFTN LATCHP}
+} VSS {VSS TAIL LATCHN LATCHP SHIFTN SHIFTP GUARD}]
+set y [matched_row pair_high [expr {$y + 0.6}] up $axis {
+    {xap1 nmos 4 5 LATCHN SHIFTP TAIL} {xan1 nmos 4 5 LATCHP SHIFTN TAIL}
+    {xan2 nmos 4 5 TAIL SHIFTN LATCHP} {xap2 nmos 4 5 TAIL SHIFTP LATCHN}
+} VSS {VSS TAIL LATCHP LATCHN SHIFTP SHIFTN GUARD}]
+set pair_top [expr {$y + 1.6}]
+frame [expr {$axis - $inner_ring}] $pair_bottom [expr {$axis + $inner_ring}] $pair_top 0.6 {contact_strip hvpsd}
+tie_to_sheet [expr {$axis - $inner_ring}] $pair_bottom [expr {$axis + $inner_ring}] $pair_top
 
-set y [row follow_low $y down 0 {
-    {tap SHIFTP} {dummy pmos 4 4 SHIFTP} {xfp1 pmos 4 4 VSS INP SHIFTP}
-    {gap 0.75} {tie} {gap 0.75}
-    {xfn1 pmos 4 4 SHIFTN INN VSS} {dummy pmos 4 4 SHIFTN} {tap SHIFTN}
-} {INP SHIFTP VSS SHIFTN INN} $axis]
-set strip [expr {$y + 1.0}]
-contact_strip hvpsd [expr {$axis - $inner_ring + 1.6}] $strip [expr {$axis + $inner_ring - 1.6}] [expr {$strip + 0.6}]
-tie_to_sheet [expr {$axis - $inner_ring + 1.6}] $strip [expr {$axis + $inner_ring - 1.6}] [expr {$strip + 0.6}]
-set y [row follow_high [expr {$strip + 1.6}] up 0 {
-    {tap SHIFTN} {dummy pmos 4 4 SHIFTN} {xfn2 pmos 4 4 VSS INN SHIFTN}
-    {gap 0.75} {tie} {gap 0.75}
-    {xfp2 pmos 4 4 SHIFTP INP VSS} {dummy pmos 4 4 SHIFTP} {tap SHIFTP}
-} {INN SHIFTN VSS SHIFTP INP} $axis]
-
-# p+ strip between the follower wells and the VAAB well
-set strip [expr {$y + 0.3}]
-contact_strip hvpsd [expr {$axis - $inner_ring + 1.6}] $strip [expr {$axis + $inner_ring - 1.6}] [expr {$strip + 0.6}]
-tie_to_sheet [expr {$axis - $inner_ring + 1.6}] $strip [expr {$axis + $inner_ring - 1.6}] [expr {$strip + 0.6}]
+# second latch inputs and the latch's gate loads, then the load, precharge and arming
+# detector in the VAAB well, all mirrored about the axis
+set well_ring_bottom [expr {$pair_top + 1.0}]
+set ring_bottom [expr {$well_ring_bottom + 3.0}]
+set y [row latch_n [expr {$ring_bottom + 1.6}] up 0 {
+    {tie} {xllatchp nmos 1 1 VSS LATCHP VSS} {xbp nmos 0.5 4 DECN LATCHP TAIL2}
+    {xbn nmos 0.5 4 TAIL2 LATCHN DECP} {xllatchn nmos 1 1 VSS LATCHN VSS} {tie}
+} {VSS TAIL2 DECN|DECP GUARD1 LATCHP|LATCHN GUARD2} $axis]
+set y [row latch_p $y down 0 {
+    {tap VAAB} {xdp pmos 0.5 1 ARM LATCHN LATCHP} {xrp pmos 0.5 0.5 VAAB RELEASE LATCHP}
+    {xlp pmos 2 4 VAAB LATCHN LATCHP} {xln pmos 2 4 LATCHN LATCHP VAAB}
+    {xrn pmos 0.5 0.5 LATCHN RELEASE VAAB} {xdn pmos 0.5 1 LATCHN LATCHP ARM} {tap VAAB}
+} {VAAB RELEASE ARM GUARD1 LATCHP GUARD2 LATCHN GUARD3} $axis]
 
 # current sources in two columns between dummies, P N P N on the left and N P N P on the right
 # each drain reaches its shifter trunk on Metal2, the left ones above and the right ones
@@ -464,8 +524,8 @@ tie_to_sheet [expr {$axis - $inner_ring + 1.6}] $strip [expr {$axis + $inner_rin
 set shift_points {SHIFTP {} SHIFTN {}}
 lassign [lindex [generated pmos 1 26.5 up] 1] x1 y1 x2 y2
 set column_x [expr {3.0 + $x2}]
-set y [expr {$strip + 0.6 + 3.0 - $y1}]
-set well_bottom [expr {$y + $y1}]
+set well_bottom [expr {$y + 3.0}]
+set y [expr {$well_bottom - $y1}]
 foreach nets {dummy {SHIFTP SHIFTN} {SHIFTN SHIFTP} {SHIFTP SHIFTN} {SHIFTN SHIFTP} dummy} {
     foreach side {-1 1} net [lrange [concat $nets $nets] 0 1] {
         set name [expr {$net eq "dummy" ? "dummy[incr dummies]" : ($net eq "SHIFTP" ? "xsp" : "xsn")}]
@@ -473,9 +533,7 @@ foreach nets {dummy {SHIFTP SHIFTN} {SHIFTN SHIFTP} {SHIFTP SHIFTN} {SHIFTN SHIF
             append name [incr source_count($net)]
         }
         device $name pmos 1 26.5 [expr {$axis + $side * $column_x}] $y up
-        set outer [expr {$side < 0 ? "D" : "S"}]
-        set inner [expr {$side < 0 ? "S" : "D"}]
-        lassign [terminal $name $outer] outer_x($side)
+        lassign [terminal $name [expr {$side < 0 ? "D" : "S"}]] outer_x($side)
         if {$net eq "dummy"} {
             lassign [terminal $name G] gate_x gate_y
             foreach pin {D S} {
@@ -485,7 +543,7 @@ foreach nets {dummy {SHIFTP SHIFTN} {SHIFTN SHIFTP} {SHIFTP SHIFTN} {SHIFTN SHIF
             horizontal metal1 [expr {$axis + $side * $column_x - 14.0}] [expr {$axis + $side * $column_x + 14.0}] $gate_y 0.3
             continue
         }
-        lassign [terminal $name $inner] x pin_y
+        lassign [terminal $name [expr {$side < 0 ? "S" : "D"}]] x pin_y
         set jog_x [expr {$axis + $side * 3.2}]
         set track_y [expr {$pin_y - $side * 0.35}]
         horizontal metal1 $x $jog_x $pin_y 0.3
@@ -500,141 +558,107 @@ foreach nets {dummy {SHIFTP SHIFTN} {SHIFTN SHIFTP} {SHIFTP SHIFTN} {SHIFTN SHIF
 }
 set well_top [expr {$y - 0.4}]
 foreach side {-1 1} {
-    lassign [lindex $gates($side) 0] gate_x first
-    lassign [lindex $gates($side) end] gate_x last
-    vertical metal1 $gate_x [expr {$first - 0.15}] [expr {$last + 0.15}] 0.3
-    via 1 $gate_x $first
-    lappend isnk_points $first
-    set isnk_x($side) $gate_x
+    lassign [lindex $gates($side) 0] isnk_x($side) first
+    lassign [lindex $gates($side) end] - last
+    vertical metal1 $isnk_x($side) [expr {$first - 0.15}] [expr {$last + 0.15}] 0.3
+    set isnk_y [expr {$first + 0.6}]
+    set isnk_gap [expr {[lindex $gates($side) 1 1] - $first}]
+    via 1 $isnk_x($side) $isnk_y
+    via 1 $isnk_x($side) [expr {$isnk_y + $isnk_gap}]
     set tap_x [expr {$axis + $side * ($column_x + $x2 + 0.3)}]
     contact_strip hvnsd [expr {$tap_x - 0.3}] $well_bottom [expr {$tap_x + 0.3}] $well_top
     paint_rect metal1 [expr {$tap_x - 0.15}] [expr {$well_bottom - 1.4}] $outer_x($side) [expr {$well_top + 1.4}]
-    set vaab_stack($side) [list $tap_x [expr {$well_bottom - 1.4}]]
+    set vaab_stub($side) [list $tap_x [expr {$well_bottom - 1.1}]]
 }
 foreach y [list [expr {$well_bottom - 1.4}] [expr {$well_top + 0.8}]] {
     contact_strip hvnsd [expr {$axis - $column_x - $x2}] $y [expr {$axis + $column_x + $x2}] [expr {$y + 0.6}]
 }
 paint_rect nwell [expr {$axis - $column_x - $x2 - 1.22}] [expr {$well_bottom - 2.02}] \
     [expr {$axis + $column_x + $x2 + 1.22}] [expr {$well_top + 2.02}]
-set isnk_y [lindex $isnk_points 0]
 
-# latch load, precharge and arming detector in the VAAB well, mirrored about the axis
-set y [row latch_p [expr {$well_top + 2.0}] up 0 {
-    {tap VAAB}
-    {xdp pmos 0.5 1 ARM LATCHN LATCHP}
-    {xrp pmos 0.5 0.5 VAAB RELEASE LATCHP}
-    {xlp pmos 2 4 VAAB LATCHN LATCHP}
-    {xln pmos 2 4 LATCHN LATCHP VAAB}
-    {xrn pmos 0.5 0.5 LATCHN RELEASE VAAB}
-    {xdn pmos 0.5 1 LATCHN LATCHP ARM}
-    {tap VAAB}
-} {VAAB RELEASE ARM GUARD1 LATCHP GUARD2 LATCHN GUARD3} $axis]
-
-# second latch inputs and the latch's gate loads, mirrored in the same way
-set y [row latch_n $y down 0 {
-    {tie}
-    {xllatchp nmos 1 1 VSS LATCHP VSS}
-    {xbp nmos 0.5 4 DECN LATCHP TAIL2}
-    {xbn nmos 0.5 4 TAIL2 LATCHN DECP}
-    {xllatchn nmos 1 1 VSS LATCHN VSS}
-    {tie}
-} {VSS TAIL2 DECN|DECP GUARD1 LATCHP|LATCHN GUARD2} $axis]
-
-set ring_top [expr {$y + 1.6}]
-ring hvpsd [expr {$axis - $inner_ring}] [expr {$front_bottom + 3.0}] [expr {$axis + $inner_ring}] $ring_top
-tie_to_sheet [expr {$axis - $inner_ring}] [expr {$front_bottom + 3.0}] [expr {$axis + $inner_ring}] $ring_top
-set outer_ring [expr {$inner_ring + 3.0}]
-set well_ring_top [expr {$ring_top + 3.0}]
-foreach {x1 y1 x2 y2} [list \
-        -$outer_ring 0 $outer_ring 2.0 -$outer_ring [expr {$well_ring_top - $front_bottom - 2.0}] \
-        $outer_ring [expr {$well_ring_top - $front_bottom}] \
-        -$outer_ring 0 [expr {2.0 - $outer_ring}] [expr {$well_ring_top - $front_bottom}] \
-        [expr {$outer_ring - 2.0}] 0 $outer_ring [expr {$well_ring_top - $front_bottom}]] {
-    paint_rect nwell [expr {$axis + $x1}] [expr {$front_bottom + $y1}] [expr {$axis + $x2}] [expr {$front_bottom + $y2}]
+# followers, cross-quad in four wells, each with a dummy on its own net
+# p+ strips lie between the VAAB well and the follower wells, and between the two rows
+set strips {}
+lappend strips [expr {$well_top + 3.0}]
+set y [row follow_low [expr {$well_top + 4.6}] down 0 {
+    {tap SHIFTP} {dummy pmos 4 4 SHIFTP} {xfp1 pmos 4 4 VSS INP SHIFTP} {gap 0.75} {tie} {gap 0.75}
+    {xfn1 pmos 4 4 SHIFTN INN VSS} {dummy pmos 4 4 SHIFTN} {tap SHIFTN}
+} {INP SHIFTP VSS SHIFTN INN GUARD} $axis]
+lappend strips [expr {$y + 1.0}]
+set y [row follow_high [expr {$y + 2.6}] up 0 {
+    {tap SHIFTN} {dummy pmos 4 4 SHIFTN} {xfn2 pmos 4 4 VSS INN SHIFTN} {gap 0.75} {tie} {gap 0.75}
+    {xfp2 pmos 4 4 SHIFTP INP VSS} {dummy pmos 4 4 SHIFTP} {tap SHIFTP}
+} {INN SHIFTN VSS SHIFTP INP GUARD} $axis]
+foreach strip $strips {
+    set x1 [expr {$axis - $inner_ring + 1.6}]
+    set x2 [expr {$axis + $inner_ring - 1.6}]
+    contact_strip hvpsd $x1 $strip $x2 [expr {$strip + 0.6}]
+    tie_to_sheet $x1 $strip $x2 [expr {$strip + 0.6}]
 }
-ring hvnsd [expr {$axis - $outer_ring + 0.7}] [expr {$front_bottom + 0.7}] \
-    [expr {$axis + $outer_ring - 0.7}] [expr {$well_ring_top - 0.7}]
-set well_ring_y [expr {$front_bottom + 1.0}]
+set ring_top [expr {$y + 1.6}]
+set front_top [expr {$ring_top + 3.0}]
+frame [expr {$axis - $inner_ring}] $ring_bottom [expr {$axis + $inner_ring}] $ring_top 0.6 {contact_strip hvpsd}
+tie_to_sheet [expr {$axis - $inner_ring}] $ring_bottom [expr {$axis + $inner_ring}] $ring_top
+frame [expr {$axis - $outer_ring}] $well_ring_bottom [expr {$axis + $outer_ring}] $front_top 2.0 {paint_rect nwell}
+frame [expr {$axis - $outer_ring + 0.7}] [expr {$well_ring_bottom + 0.7}] \
+    [expr {$axis + $outer_ring - 0.7}] [expr {$front_top - 0.7}] 0.6 {contact_strip hvnsd}
+set well_ring_y [expr {$well_ring_bottom + 1.0}]
 
-# boosted latch input pair, two rows cross-coupled, and its tail, in their own p+ ring
-set pair_bottom [expr {$well_ring_top + 1.0}]
-set y [matched_row pair_low [expr {$pair_bottom + 1.6}] down $axis {
-    {xan3 nmos 4 5 LATCHP SHIFTN TAIL}
-    {xap3 nmos 4 5 LATCHN SHIFTP TAIL}
-    {xap4 nmos 4 5 TAIL SHIFTP LATCHN}
-    {xan4 nmos 4 5 TAIL SHIFTN LATCHP}
-} VSS {VSS TAIL LATCHN LATCHP SHIFTN SHIFTP GUARD}]
-set y [matched_row pair_high [expr {$y + 0.6}] up $axis {
-    {xap1 nmos 4 5 LATCHN SHIFTP TAIL}
-    {xan1 nmos 4 5 LATCHP SHIFTN TAIL}
-    {xan2 nmos 4 5 TAIL SHIFTN LATCHP}
-    {xap2 nmos 4 5 TAIL SHIFTP LATCHN}
-} VSS {VSS TAIL LATCHP LATCHN SHIFTP SHIFTN GUARD}]
-set y [row tail $y down 0 {
-    {tie}
-    {xat1 nmos 1 8 VSS ISRC_CORE TAIL}
-    {xat2 nmos 1 8 TAIL ISRC_CORE VSS}
-    {xat3 nmos 1 8 VSS ISRC_CORE TAIL}
-    {xat4 nmos 1 8 TAIL ISRC_CORE VSS}
-    {xat5 nmos 1 8 VSS ISRC_CORE TAIL}
-    {xat6 nmos 1 8 TAIL ISRC_CORE VSS}
-    {tie}
-} {VSS TAIL ISRC_CORE} $axis]
-set pair_top [expr {$y + 1.6}]
-ring hvpsd [expr {$axis - $inner_ring}] $pair_bottom [expr {$axis + $inner_ring}] $pair_top
-tie_to_sheet [expr {$axis - $inner_ring}] $pair_bottom [expr {$axis + $inner_ring}] $pair_top
+plan_sheet_vias
 
 # trunks near the axis, each net at the mirror image of its partner
-trunk TAIL $axis {tail pair_high pair_low}
-foreach {net side} {SHIFTP -1 SHIFTN 1} {
-    trunk $net [expr {$axis + $side * 0.7}] {follow_low follow_high pair_low pair_high} [dict get $shift_points $net]
-}
-foreach {net side} {LATCHP -1 LATCHN 1} {
-    trunk $net [expr {$axis + $side * 1.4}] {latch_p latch_n pair_low pair_high}
-}
-foreach {net side} {INP -1 INN 1} {
-    lassign [trunk $net [expr {$axis + $side * 2.1}] {follow_low follow_high}] port_y($net)
+# the two trunks of a pair run between the same heights, so that they cross the same tracks
+proc mirrored_trunks {nets offset channels {points {}} {extra {}}} {
+    set ys [concat $extra {*}[lmap channel $channels {lmap net $nets {track $channel $net}}]]
+    set ends [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    foreach net $nets side {-1 1} {
+        set result($net) [trunk $net [expr {$::axis + $side * $offset}] $channels \
+            [expr {[dict exists $points $net] ? [dict get $points $net] : {}}] $ends]
+    }
+    return [array get result]
 }
 
-# trunks outside the rings, a pair for every net that the front shares with the band
+trunk TAIL $axis {tail pair_high pair_low}
+mirrored_trunks {SHIFTP SHIFTN} 0.7 {pair_low pair_high follow_low follow_high} $shift_points \
+    [list [track follow_high INP]]
+mirrored_trunks {LATCHP LATCHN} 1.4 {pair_low pair_high latch_n latch_p}
+foreach {net ends} [mirrored_trunks {INP INN} 2.1 {follow_low follow_high}] {
+    set port_y($net) [lindex $ends 0]
+}
+mirrored_trunks {DECN DECP} 2.1 {logic_p logic_n latch_n}
+
+# trunks left of the rings for the other nets that the front shares with the band
 set drop_y -2.5
 foreach side {-1 1} {
     set x [expr {$axis + $side * 38.6}]
-    lassign $vaab_stack($side) tap_x stub_y
-    set stub_y [expr {$stub_y + 0.3}]
+    lassign $vaab_stub($side) tap_x stub_y
     via 1 $tap_x $stub_y
     horizontal metal2 $tap_x $x $stub_y 0.3
     trunk VAAB $x {vaab latch_p} [list $stub_y] [list $drop_y] 1.0
-
-    set x [expr {$axis + $side * 39.8}]
-    set ring_x [expr {$axis + $side * ($outer_ring - 0.7 - 0.3)}]
-    via 1 $ring_x $well_ring_y
-    horizontal metal2 $ring_x $x $well_ring_y 0.3
-    lassign [trunk VDD $x {vaab logic_p} [list $well_ring_y]] port_y(VDD)
-
-    trunk RELEASE [expr {$axis + $side * 40.7}] {vaab delay latch_p}
-    trunk ARM [expr {$axis + $side * 41.6}] {logic_p logic_n latch_p}
-    trunk [expr {$side < 0 ? "DECN" : "DECP"}] [expr {$axis + $side * 42.5}] {logic_p logic_n latch_n}
-    trunk TAIL2 [expr {$axis + $side * 43.4}] {logic_n latch_n}
-
-    set x [expr {$axis + $side * 44.3}]
-    horizontal metal2 $isnk_x($side) $x $isnk_y 0.3
-    trunk ISNK_CORE $x {vaab} [list $isnk_y]
-    lassign [trunk ISRC_CORE [expr {$axis + $side * 45.2}] {delay logic_n tail}] port_y(ISRC_CORE)
 }
+set x [expr {$axis - 39.8}]
+set ring_x [expr {$axis - $outer_ring + 1.0}]
+via 1 $ring_x $well_ring_y
+horizontal metal2 $ring_x $x $well_ring_y 0.3
+lassign [trunk VDD $x {vaab logic_p} [list $well_ring_y]] port_y(VDD)
+trunk RELEASE [expr {$axis - 40.7}] {vaab delay latch_p}
+trunk ARM [expr {$axis - 41.6}] {logic_p logic_n latch_p}
+trunk TAIL2 [expr {$axis - 42.5}] {logic_n latch_n}
+set x [expr {$axis - 43.4}]
+horizontal metal2 $isnk_x(-1) $x $isnk_y 0.3
+# ISNK_CORE crosses the drains once below a SHIFTP pair and once below a SHIFTN pair
+horizontal metal2 $isnk_x(-1) $isnk_x(1) $isnk_y 0.3
+horizontal metal2 $isnk_x(-1) $isnk_x(1) [expr {$isnk_y + $isnk_gap}] 0.3
+trunk ISNK_CORE $x {vaab} [list $isnk_y]
+lassign [trunk ISRC_CORE [expr {$axis - 44.3}] {delay logic_n tail}] port_y(ISRC_CORE)
 
-# trunks left of the band for the nets that stay in it
-set bus 4.0
+# band nets climb between their channels next to their own devices
 foreach net {CMP_CLKB VRST RAMPB SET RESET HOLD HOLDB CMPB CMP} {
-    set channels {}
-    dict for {channel nets} $tracks {
-        if {[dict exists $nets $net] && [lsearch {vaab delay logic_p logic_n} $channel] >= 0} {
-            lappend channels $channel
-        }
-    }
-    lassign [trunk $net $bus $channels] port_y($net)
-    set port_x($net) $bus
-    set bus [expr {$bus + 0.9}]
+    set channels [lmap channel {vaab delay logic_p logic_n} {
+        expr {[dict exists $tracks $channel $net] ? $channel : [continue]}}]
+    set spots [lsort -real [concat {*}[lmap channel $channels {dict get $reach "$channel $net"}]]]
+    set port_x($net) [free_x [lindex $spots [expr {[llength $spots] / 2}]] $channels $net]
+    lassign [trunk $net $port_x($net) $channels] port_y($net)
 }
 
 # BOOT climbs to the bottom plates through a hole in the VSS sheet
@@ -651,13 +675,19 @@ foreach side {-1 1} {
     via 3 $x $drop_y 0.9 0.9
 }
 
-# hold and ramp capacitors below the tiles, top plates on their own pads
-foreach {name side top_net channels pad_x} {
-        xch 5 ISNK_CORE {vaab} 50.0
-        xcr 3.7 RAMP {vaab delay} 64.0} {
-    set y -4.5
+# hold and ramp capacitors below the tiles, each under its own devices, top plates on pads
+set y -4.5
+foreach {name side top_net channels} {xch 5 ISNK_CORE {vaab} xcr 3.7 RAMP {vaab delay}} {
+    set spots [lsort -real [dict get $reach "vaab $top_net"]]
+    set pad_x [free_x [lindex $spots [expr {[llength $spots] / 2}]] $channels $top_net [list $y]]
     set plate [expr {$side / 2.0 + 0.6}]
     set x [expr {$pad_x + $plate + 2.5}]
+    set tab_x [expr {$x + $plate + 0.75}]
+    foreach drop_x [list [expr {$axis - 38.6}] [expr {$axis + 38.6}]] {
+        if {$pad_x - 1.5 < $drop_x + 2.5 && $tab_x + 0.5 > $drop_x - 2.5} {
+            error "$name lies on the VAAB drop at x = $drop_x"
+        }
+    }
     getcell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side] child 0 0 parent [snap $x]um [snap $y]um
     identify $name
     paint_rect metal6 [expr {$pad_x - 1.5}] [expr {$y - 1.5}] $x [expr {$y + 1.5}]
@@ -668,7 +698,6 @@ foreach {name side top_net channels pad_x} {
     lassign [trunk $top_net $pad_x $channels {} [list $y]] port_y($top_net)
     set port_x($top_net) $pad_x
 
-    set tab_x [expr {$x + $plate + 0.75}]
     paint_rect metal5 [expr {$x + $plate - 0.1}] [expr {$y - 0.5}] [expr {$tab_x + 0.5}] [expr {$y + 0.5}]
     via 4 $tab_x $y 0.3 0.3
     if {$name eq "xch"} {
@@ -682,22 +711,30 @@ foreach {name side top_net channels pad_x} {
 draw_tracks
 draw_sheet_vias
 
-# VSS sheet over the devices, in strips narrower than the slit limit with the cuts clear of
-# the sheet vias, and joined along the bottom
-set top [expr {max($sheet, $pair_top + 0.5)}]
+# VSS sheet over the devices, in strips narrower than the slit limit
+# the cuts let BOOT reach the wiring below, so they lie in pairs about the axis, clear of the
+# sheet vias
+set top [expr {max($sheet, $front_top + 0.5)}]
 set cuts {}
-for {set index 1} {$index < 5} {incr index} {
-    set nominal [expr {$index * $sheet / 5.0}]
-    for {set step 0} {$step < 100} {incr step} {
-        set cut [expr {$nominal + ($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
-        if {[llength [lmap point $sheet_vias {expr {abs([lindex $point 0] - $cut) < 1.0 ? 1 : [continue]}}]] == 0} {
+foreach {near far} {10.9 11.6 21.6 29.6 42.0 52.0} {
+    for {set offset $near} {$offset <= $far} {set offset [expr {$offset + 0.05}]} {
+        set blocked [lmap point $sheet_vias {
+            expr {abs(abs([lindex $point 0] - $axis) - $offset) < 1.0 ? 1 : [continue]}}]
+        if {[llength $blocked] == 0} {
             break
         }
     }
-    lappend cuts $cut
+    if {$offset > $far} {
+        error "no room for the cuts in the VSS sheet at $near to $far um from the axis"
+    }
+    lappend cuts [expr {$axis - $offset}] [expr {$axis + $offset}]
 }
+set cuts [lsort -real $cuts]
 set left 0
 foreach cut [concat $cuts [expr {$sheet + 0.5}]] {
+    if {$cut - 0.5 - $left > 29.5} {
+        error "a strip of the VSS sheet is wider than the slit limit at x = $left"
+    }
     paint_rect metal4 $left 0 [expr {$cut - 0.5}] $top
     set left [expr {$cut + 0.5}]
 }
@@ -709,10 +746,10 @@ via 3 $boot_x $boot_y 0.9 0.9
 
 # ports in the schematic's order
 put_label VSS metal4 $axis 1.0
-put_label VDD metal3 [expr {$axis + 39.8}] [expr {$port_y(VDD) + 0.2}]
+put_label VDD metal3 [expr {$axis - 39.8}] [expr {$port_y(VDD) + 0.2}]
 put_label INP metal3 [expr {$axis - 2.1}] [expr {$port_y(INP) + 0.2}]
 put_label INN metal3 [expr {$axis + 2.1}] [expr {$port_y(INN) + 0.2}]
-put_label ISRC_CORE metal3 [expr {$axis + 45.2}] [expr {$port_y(ISRC_CORE) + 0.2}]
+put_label ISRC_CORE metal3 [expr {$axis - 44.3}] [expr {$port_y(ISRC_CORE) + 0.2}]
 foreach net {CMP_CLKB CMP ISNK_CORE} {
     put_label $net metal3 $port_x($net) [expr {$port_y($net) + 0.2}]
 }
