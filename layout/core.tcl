@@ -501,9 +501,10 @@ mirrored_trunks {LATCHP LATCHN} 1.4 {pair_low pair_high latch_n latch_p}
 foreach {net ends} [mirrored_trunks {INP INN} 2.1 {follow_low follow_high}] {
     set port($net) [list [expr {$axis + ($net eq "INP" ? -2.1 : 2.1)}] [lindex $ends 0]]
 }
-mirrored_trunks {DECN DECP} 2.1 {logic_p logic_n latch_n}
+mirrored_trunks {DECN DECP} 4.2 {logic_p logic_n latch_n}
 
-# trunks left of the rings for the other nets that the front shares with the band
+# trunks left of the rings for the other nets that the front shares with the band, and the
+# top plates down to VAAB below the tiles at both sides
 set drop_y -2.5
 foreach side {-1 1} {
     set x [expr {$axis + $side * 38.6}]
@@ -511,18 +512,23 @@ foreach side {-1 1} {
     via 1 $tap_x $stub_y
     horizontal metal2 $tap_x $x $stub_y 0.3
     trunk VAAB $x {vaab latch_p} [list $stub_y] [list $drop_y] 1.0
+    rect metal6 [expr {$x - 1.5}] [expr {$drop_y - 1.5}] [expr {$x + 1.5}] 2.3
+    pad metal5 $x $drop_y 1.5
+    pad via5 $x $drop_y 1.1
+    via 4 $x $drop_y 1.9 1.9
+    via 3 $x $drop_y 0.9 0.9
 }
 set ring_x [expr {$axis - $outer_ring + 1.0}]
 set ring_y [expr {$well_ring_bottom + 1.0}]
 via 1 $ring_x $ring_y
 horizontal metal2 $ring_x [expr {$axis - 39.8}] $ring_y 0.3
-set port(VDD) [list [expr {$axis - 39.8}] [lindex [trunk VDD [expr {$axis - 39.8}] {vaab logic_p} [list $ring_y]] 0]]
-trunk RELEASE [expr {$axis - 40.7}] {vaab delay latch_p}
-trunk ARM [expr {$axis - 41.6}] {logic_p logic_n latch_p}
-trunk TAIL2 [expr {$axis - 42.5}] {logic_n latch_n}
 horizontal metal2 $isnk_x(-1) [expr {$axis - 43.4}] [lindex $isnk_ys 0] 0.3
-trunk ISNK_CORE [expr {$axis - 43.4}] {vaab} [lrange $isnk_ys 0 0]
-set port(ISRC_CORE) [list [expr {$axis - 44.3}] [lindex [trunk ISRC_CORE [expr {$axis - 44.3}] {delay logic_n tail}] 0]]
+foreach {net offset channels points} [list VDD 39.8 {vaab logic_p} $ring_y RELEASE 40.7 {vaab delay latch_p} {} \
+        ARM 41.6 {logic_p logic_n latch_p} {} TAIL2 42.5 {logic_n latch_n} {} \
+        ISNK_CORE 43.4 {vaab} [lindex $isnk_ys 0] ISRC_CORE 44.3 {delay logic_n tail} {}] {
+    set x [expr {$axis - $offset}]
+    set port($net) [list $x [lindex [trunk $net $x $channels $points] 0]]
+}
 
 # band nets climb between their channels next to their own devices
 foreach net {CMP_CLKB VRST RAMPB SET RESET HOLD HOLDB CMPB CMP} {
@@ -537,16 +543,6 @@ foreach net {CMP_CLKB VRST RAMPB SET RESET HOLD HOLDB CMPB CMP} {
 set boot_x 2.5
 set boot_y [expr {[track logic_p BOOT] + 3.0}]
 trunk BOOT $boot_x {delay logic_p} {} [list $boot_y] 1.0
-
-# top plates down to VAAB below the tiles
-foreach side {-1 1} {
-    set x [expr {$axis + $side * 38.6}]
-    rect metal6 [expr {$x - 1.5}] [expr {$drop_y - 1.5}] [expr {$x + 1.5}] 2.3
-    pad metal5 $x $drop_y 1.5
-    pad via5 $x $drop_y 1.1
-    via 4 $x $drop_y 1.9 1.9
-    via 3 $x $drop_y 0.9 0.9
-}
 
 # hold and ramp capacitors below the tiles, each near its own devices but clear of the VAAB
 # drops and of each other, top plates on pads
