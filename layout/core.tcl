@@ -318,20 +318,19 @@ set band_left 14.0
 set strips 1.0
 set y [row vaab 2.6 up $band_left {
     {tap VAAB} {xi2p pmos 0.3 8 VAAB RAMPB RELEASE} {xi1p pmos 0.3 1 VAAB RAMP RAMPB}
-    {xrg pmos 0.5 0.5 RAMPS CMP_CLKB RAMP} {tap VAAB} {xrs pmos 1 20 VAAB ISNK_CORE RAMPS} {tap VAAB}
+    {xrg pmos 0.5 0.5 RAMPS CMP_CLKB RAMP} {tap VAAB} {xrs pmos 1 20 RAMPS ISNK_CORE VAAB} {tap VAAB}
     {xpb1 pmos 1 20 ISNK_CORE ISNK_CORE VAAB} {tap VAAB} {xpb2 pmos 1 20 VAAB ISNK_CORE ISNK_CORE} {tap VAAB}
     {xmrp pmos 0.5 2 VRST CMP_CLKB VAAB} {xmch pmos 4 0.45 VAAB VRST VDD} {tap VAAB}
-} {VAAB VDD VRST CMP_CLKB ISNK_CORE RAMPS RAMP RAMPB RELEASE}]
+} {RAMP VAAB VDD VRST CMP_CLKB ISNK_CORE RAMPS RELEASE RAMPB}]
 lappend strips [expr {$y + 0.5}]
 set y [row delay [expr {$y + 2.1}] up $band_left {
     {tie} {xmnd nmos 2 0.45 BOOT CMP_CLKB VSS} {xmrn nmos 1 0.45 VRST CMP_CLKB VSS}
-    {xlrelease nmos 1 1 VSS RELEASE VSS} {xi2n nmos 0.3 2 VSS RAMPB RELEASE}
-    {xi1f nmos 0.3 16 I1S RELEASE VSS} {xi1n nmos 0.3 1 I1S RAMP RAMPB} {xlrampb nmos 1 1 VSS RAMPB VSS}
-    {xrc nmos 0.5 0.5 VSS CMP_CLKB RAMP} {xi1s nmos 1 8 VSS ISRC_CORE I1S}
-    {xnb1 nmos 1 8 ISRC_CORE ISRC_CORE VSS} {xnb2 nmos 1 8 VSS ISRC_CORE ISRC_CORE} {tie}
-} {VSS BOOT CMP_CLKB VRST ISRC_CORE I1S RELEASE RAMP RAMPB}]
+    {xrc nmos 0.5 0.5 VSS CMP_CLKB RAMP} {xi1n nmos 0.3 1 I1S RAMP RAMPB} {xlrampb nmos 1 1 VSS RAMPB VSS}
+    {xi2n nmos 0.3 2 VSS RAMPB RELEASE} {xlrelease nmos 1 1 VSS RELEASE VSS} {xi1f nmos 0.3 16 VSS RELEASE I1S}
+    {xi1s nmos 1 8 I1S ISRC_CORE VSS} {xnb1 nmos 1 8 ISRC_CORE ISRC_CORE VSS} {xnb2 nmos 1 8 VSS ISRC_CORE ISRC_CORE} {tie}
+} {RAMP VSS BOOT CMP_CLKB VRST ISRC_CORE I1S RELEASE RAMPB}]
 lappend strips [expr {$y + 0.5}]
-set y [row logic_p [expr {$y + 2.1}] up $band_left {
+set y [row logic_p [expr {$y + 2.1}] up [expr {$band_left + 21.0}] {
     {tap VDD} {xmpd pmos 4 0.45 BOOT CMP_CLKB VDD} {xh1p pmos 1 0.4 H1 RESET VDD}
     {xh2p pmos 1 0.4 HOLD HOLDB H1} {xg1p pmos 1 0.4 G1 SET VDD} {xg2p pmos 1 0.4 HOLDB HOLD G1}
     {xop1 pmos 1 0.4 CMPB HOLD VDD} {xop2 pmos 2 0.4 CMP CMPB VDD} {xcp pmos 1 1 DECP DECN VDD}
@@ -339,10 +338,10 @@ set y [row logic_p [expr {$y + 2.1}] up $band_left {
     {xsp pmos 1 0.4 SET DECN VDD} {xtp pmos 1 0.4 VDD DECP RESET} {tap VDD}
 } {VDD BOOT CMP_CLKB DECP DECN ARM SET RESET H1 HOLD HOLDB G1 CMPB CMP}]
 lappend strips [expr {$y + 0.5}]
-set y [row logic_n [expr {$y + 2.1}] up $band_left {
+set y [row logic_n [expr {$y + 2.1}] up [expr {$band_left + 21.0}] {
     {tie} {xds nmos 1 8 VSS ISRC_CORE ARM} {xdr nmos 0.5 0.5 ARM CMP_CLKB VSS} {xlarm nmos 1 1 VSS ARM VSS}
     {xbt1 nmos 1 8 VSS ISRC_CORE TAIL2} {xbt2 nmos 1 8 TAIL2 ISRC_CORE VSS} {xbt3 nmos 1 8 VSS ISRC_CORE TAIL2}
-    {xtn nmos 0.3 1 RESET DECP VSS} {xsn nmos 0.3 1 VSS DECN SET} {xldecn nmos 1 1 VSS DECN VSS}
+    {xldecn nmos 1 1 VSS DECN VSS} {xsn nmos 0.3 1 VSS DECN SET} {xtn nmos 0.3 1 RESET DECP VSS}
     {xldecp nmos 1 1 VSS DECP VSS} {xlset nmos 1 1 VSS SET VSS} {xlreset nmos 1 1 VSS RESET VSS}
     {xh1n nmos 0.5 0.45 VSS RESET HOLD} {xh2n nmos 0.5 0.45 HOLD HOLDB VSS} {xlhold nmos 1 1 VSS HOLD VSS}
     {xg1n nmos 0.5 0.45 VSS SET HOLDB} {xg2n nmos 0.5 0.45 HOLDB HOLD VSS} {xlholdb nmos 1 1 VSS HOLDB VSS}
@@ -502,6 +501,7 @@ foreach {net ends} [mirrored_trunks {INP INN} 2.1 {follow_low follow_high}] {
     set port($net) [list [expr {$axis + ($net eq "INP" ? -2.1 : 2.1)}] [lindex $ends 0]]
 }
 mirrored_trunks {DECN DECP} 4.2 {logic_p logic_n latch_n}
+mirrored_trunks {TAIL2 TAIL2} 5.6 {logic_n latch_n}
 
 # trunks left of the rings for the other nets that the front shares with the band, and the
 # top plates down to VAAB below the tiles at both sides
@@ -524,7 +524,7 @@ via 1 $ring_x $ring_y
 horizontal metal2 $ring_x [expr {$axis - 39.8}] $ring_y 0.3
 horizontal metal2 $isnk_x(-1) [expr {$axis - 43.4}] [lindex $isnk_ys 0] 0.3
 foreach {net offset channels points} [list VDD 39.8 {vaab logic_p} $ring_y RELEASE 40.7 {vaab delay latch_p} {} \
-        ARM 41.6 {logic_p logic_n latch_p} {} TAIL2 42.5 {logic_n latch_n} {} \
+        ARM 41.6 {logic_p logic_n latch_p} {} \
         ISNK_CORE 43.4 {vaab} [lindex $isnk_ys 0] ISRC_CORE 44.3 {delay logic_n tail} {}] {
     set x [expr {$axis - $offset}]
     set port($net) [list $x [lindex [trunk $net $x $channels $points] 0]]

@@ -100,15 +100,22 @@ the RTL. The flow's bench also prints the routed cells' leakage with EN low at f
 
 The comparator core (booster with its four 70 um cap_cmim tiles, bias, release delay, shifters, boosted latch and
 its back end) is drawn by one Magic script, `layout/core.tcl`, with the kit's device generators. It measures
-229 x 215 um (49,312 um2). The shifter followers and the boosted latch pair are common-centroid with dummies, and
-substrate ties lie within 10.3 um of every N+ area. Every bench that judges the core simulates its extraction
-with coupling capacitances (`parasitics = "c"`); the reference and the dac stay schematic.
+143.2 x 168.0 um (24,051 um2). The booster, bias, release delay and output logic lie in rows under the lower tiles,
+and the front end stands above them, mirrored about the axis of the boosted latch pair. A Metal4 sheet on VSS lies
+between the devices and the tiles' bottom plates (BOOT). The pair and its tail sit in a closed p+ ring. The latch,
+the shifter current sources and the followers sit in a p+ ring inside an n-well ring on VDD, with p+ strips
+between the VAAB well and the follower wells. The shifter followers, the pair and the shifter current sources are
+common-centroid with dummies, and substrate ties lie within 13.4 um of every N+ area. Every bench that judges the
+core simulates its extraction with coupling capacitances (`parasitics = "c"`); the reference and the dac stay
+schematic.
 
 ![core layout](doc/core_layout.png)
 
 `signoff/core.toml` checks the core alone: the kit's DRC, LVS, extraction, `decision_correct` on the extracted
 netlist at every corner, and two planted faults (tests/faults/). `layout/rules.py` measures the latch-up tie
-distance (LU.b) and the wide-metal spacing rules on the GDS by itself.
+distance (LU.b) and the wide-metal spacing rules on the GDS by itself. `layout/balance.py` reads the extracted
+core and compares the coupling of LATCHP with LATCHN, and of SHIFTP with SHIFTN, to each neighbour net (the
+partner of a mirrored neighbour on the other side). `make rules` runs both.
 
 ## Repository
 
