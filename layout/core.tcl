@@ -414,7 +414,7 @@ foreach nets {dummy {SHIFTP SHIFTN} {SHIFTN SHIFTP} {SHIFTP SHIFTN} {SHIFTN SHIF
                 lassign [terminal $name $pin] x pin_y
                 rect metal1 [expr {$x - 0.15}] $pin_y [expr {$x + 0.15}] [expr {$gate_y + 0.15}]
             }
-            horizontal metal1 [expr {$axis + $side * $column_x - 14.0}] [expr {$axis + $side * $column_x + 14.0}] $gate_y 0.3
+            horizontal metal1 [expr {$axis + $side * $column_x - $x2 + 0.21}] [expr {$axis + $side * $column_x + $x2 - 0.21}] $gate_y 0.3
             continue
         }
         lassign [terminal $name [expr {$side < 0 ? "S" : "D"}]] x pin_y
