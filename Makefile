@@ -45,9 +45,12 @@ $(REFERENCE_GDS): layout/reference.tcl layout/rhigh_marks.py
 	test -f $@ || { tail -40 build/layout/reference.log; exit 1; }
 	$(PYTHON) layout/rhigh_marks.py $@ || { rm -f $@; exit 1; }
 
+# the core's mirrored pairs are judged on its extraction, which signoff writes in seconds
 rules: $(CORE_GDS) $(REFERENCE_GDS)
 	$(PYTHON) layout/rules.py $(CORE_GDS)
 	$(PYTHON) layout/rules.py $(REFERENCE_GDS)
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/balance.py build/extracted/core.spice
 
 layout-png: doc/core_layout.png doc/reference_layout.png
 
