@@ -28,22 +28,24 @@ $(COSIM_LIB): $(RTL) $(COSIM_WRAPPER)
 	test -f $(COSIM_DIR)/.so || { tail -40 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
 
-layout: $(CORE_GDS)
+DAC_GDS := build/layout/dac.gds
+
+layout: $(CORE_GDS) $(DAC_GDS)
 
 # Magic goes on past a Tcl error and exits 0, so the GDS it writes last is the proof of a good run
-$(CORE_GDS): layout/core.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -f $@ || { tail -40 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -f $@ || { tail -40 build/layout/$*.log; exit 1; }
 
 rules: $(CORE_GDS)
 	$(PYTHON) layout/rules.py $(CORE_GDS)
 
-layout-png: doc/core_layout.png
+layout-png: doc/core_layout.png doc/dac_layout.png
 
-doc/core_layout.png: $(CORE_GDS) layout/plot_layout.py
-	$(PYTHON) layout/plot_layout.py $(CORE_GDS) $@
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
 
 # Icarus runs of sar_ctrl alone: tb/sar_ctrl_NAME_tb.sv gives build/logic/NAME.log
 logic-enable: build/logic/enable.log
@@ -115,7 +117,7 @@ ideal-array: layout $(IDEAL_DAC)
 
 # one configuration after the other, so that their runs do not share the cores
 signoff: cosim layout
-	status=0; for config in signoff/core.toml signoff/pitch_lift.toml; do \
+	status=0; for config in signoff/core.toml signoff/dac.toml signoff/pitch_lift.toml; do \
 		signoff run $$config || status=1; done; exit $$status
 
 # the datasheet's tables and plots from a whole run of the models' configuration

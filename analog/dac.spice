@@ -1,10 +1,8 @@
 .include booster.spice
 
-* unit capacitor, top plate on PLUS
-* bottom plate to substrate, 0.02 fF/um2 over 4 um2
+* unit capacitor, top plate on TOP
 .subckt unit TOP BOTTOM VSS
 xc TOP BOTTOM cap_cmim w=2u l=2u
-cb BOTTOM VSS 0.08f
 .ends unit
 
 .subckt octet TOP BOTTOM VSS
@@ -62,8 +60,6 @@ xmdown DRIVE bit_b RAIL_LOW VSS sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1
 * the nmos gate is boosted, the pmos carries the top of the range where body effect shuts the nmos
 xmsn DRIVE VRSTS VIN VSS sg13_hv_nmos w={ws} l=0.45u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)}
 xmsp DRIVE SAMPLE_B VIN VDD sg13_hv_pmos w={ws} l=0.4u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)}
-
-cbit bit_b VSS 1f
 .ends slice
 
 .subckt dac VDD VSS VREF VIN SMP_CLKB HIZ B7 B6 B5 B4 B3 B2 B1 B0 TOP REFP ISRC_DAC ISNK_DAC
@@ -130,40 +126,5 @@ xmnfa VDD bias_n vcm VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.7u pd=4.7
 xmnfb VDD bias_n vcm VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xmpfa VSS sample_b vcm vcm sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xmpfb VSS sample_b vcm vcm sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-
-* estimated wire loads
-* the sampling booster's own loads, bottom plate to substrate at 0.02 fF/um2 under its tiles
-cboots BOOTS VSS 46f
-cvaabs VAABS VSS 20f
-ctop TOP VSS 20f
-crefp REFP VSS 20f
-cvcm vcm VSS 5f
-cbias bias_n VSS 2f
-crep replica VSS 2f
-cvrsts VRSTS VSS 15f
-csample sample_b VSS 8f
-chiz hiz_b VSS 5f
-crailh rail_high VSS 10f
-craill rail_low VSS 10f
-cd7 drive7 VSS 20f
-cd6 drive6 VSS 12f
-cd5 drive5 VSS 8f
-cd4 drive4 VSS 5f
-cd3 drive3 VSS 4f
-cd2 drive2 VSS 3f
-cd1 drive1 VSS 3f
-cd0 drive0 VSS 3f
-cdt drive_term VSS 3f
-cvin VIN VSS 10f
-csmp SMP_CLKB VSS 3f
-chizin HIZ VSS 5f
-cb7 B7 VSS 2f
-cb6 B6 VSS 2f
-cb5 B5 VSS 2f
-cb4 B4 VSS 2f
-cb3 B3 VSS 2f
-cb2 B2 VSS 2f
-cb1 B1 VSS 2f
-cb0 B0 VSS 2f
 
 .ends dac
