@@ -140,7 +140,7 @@ proc group_of {row column} {
             if {$row == 10} {
                 set column [expr {31 - $column}]
             }
-            set bit [expr {5 - [trailing_zeros [expr {($column + 16) % 32 + 1}]]}]
+            set bit [expr {5 - [trailing_zeros [expr {$column + 1}]]}]
             if {$bit == 0 && $row == 10} {
                 return drive_term
             }
@@ -150,9 +150,22 @@ proc group_of {row column} {
     }
 }
 
+proc line_order {first second} {
+    set order {drive5 drive3 drive1 drive0 drive_term drive2 drive4}
+    return [expr {[lsearch $order $first] - [lsearch $order $second]}]
+}
+
+# the side dummies stand 1 um further out, because their plates are shorted to the strip
+# above them and would otherwise add to the weight of the groups at the row ends
 proc unit_x {column} {
-    global array_x pitch
-    return [expr {$array_x + $column * $pitch}]
+    global array_x pitch columns
+    set x [expr {$array_x + $column * $pitch}]
+    if {$column < 0} {
+        return [expr {$x - 1.0}]
+    } elseif {$column >= $columns} {
+        return [expr {$x + 1.0}]
+    }
+    return $x
 }
 
 proc unit_y {row} {
@@ -247,14 +260,15 @@ set pmos_y [expr {$track_y + 3.0}]
 set tap_y [expr {$pmos_y + 3.5}]
 
 # group lines leave the array on the left on Metal3 and turn to Metal4 above the channel
-set buses {VSS drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0 drive_term}
+# the small groups lie furthest from the TOP strip's spine, which couples to the buses below it
+set buses {drive_term drive0 drive1 drive2 drive3 drive4 drive5 drive6 drive7 VSS}
 set bus_x [dict create]
 set x 1.0
 foreach net $buses {
     dict set bus_x $net $x
     set x [expr {$x + 0.8}]
 }
-set array_x [expr {$x + 11.0}]
+set array_x [expr {$x + 15.0}]
 set top_x [expr {$array_x - 9.5}]
 set row_start [expr {$top_x + 3.0}]
 
@@ -304,17 +318,36 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 
     # one Metal4 line a net under the row, each unit dropped from its Metal5 plate
+    # the lines keep 0.45 um inside the plate edges, because a line under the gap between two
+    # plates couples to the top plate's strip above, and the small groups take the middle lines
+    set row_nets [lsort -command line_order $row_nets]
     set index 0
     foreach net $row_nets {
-        set y [expr {[unit_y $row] + ($index - ([llength $row_nets] - 1) / 2.0) * 0.56}]
-        incr index
+        set y [expr {[unit_y $row] + ($index - ([llength $row_nets] - 1) / 2.0) * 0.41}]
+        set first [unit_x [lindex [dict get $members $row,$net] 0]]
         set last [unit_x [lindex [dict get $members $row,$net] end]]
-        horizontal metal4 [expr {[dict get $bus_x $net] - 0.15}] [expr {$last + 0.15}] $y 0.26
+        set bus [dict get $bus_x $net]
         foreach column [dict get $members $row,$net] {
-            via 4 [unit_x $column] $y
+            set x [unit_x $column]
+            paint_rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         }
-        via 3 [dict get $bus_x $net] $y
+        if {$net eq "VSS"} {
+            horizontal metal4 [expr {$bus - 0.15}] [expr {$last + 0.15}] $y 0.2
+            paint_rect via3 [expr {$bus - 0.1}] [expr {$y - 0.1}] [expr {$bus + 0.1}] [expr {$y + 0.1}]
+        } else {
+            # under the dummies and the spine on Metal2, beneath the shield
+            # the drops are staggered, because GDS input merges cuts closer than 0.22 um into one
+            set upper_x [expr {[unit_x 0] - 0.75 + $index * 0.6}]
+            set lower_x [expr {$upper_x - 0.5}]
+            horizontal metal4 [expr {min($first, $upper_x) - 0.15}] [expr {max($last, $upper_x) + 0.15}] $y 0.2
+            paint_rect via3 [expr {$upper_x - 0.1}] [expr {$y - 0.1}] [expr {$upper_x + 0.1}] [expr {$y + 0.1}]
+            horizontal metal3 [expr {$lower_x - 0.15}] [expr {$upper_x + 0.15}] $y 0.2
+            paint_rect via2 [expr {$lower_x - 0.1}] [expr {$y - 0.1}] [expr {$lower_x + 0.1}] [expr {$y + 0.1}]
+            horizontal metal2 [expr {$bus - 0.15}] [expr {$lower_x + 0.15}] $y 0.2
+            paint_rect via2 [expr {$bus - 0.1}] [expr {$y - 0.1}] [expr {$bus + 0.1}] [expr {$y + 0.1}]
+        }
         dict lappend lines $net $y
+        incr index
     }
 }
 for {set column -1} {$column <= $columns} {incr column} {
@@ -332,6 +365,11 @@ set top_right [expr {[unit_x $columns] + $tab_reach}]
 set refp_left [expr {[unit_x -1] - $tab_reach}]
 set top_spine [expr {$refp_left - 1.64}]
 set refp_spine [expr {$top_right + 1.64}]
+
+# VSS shield on Metal4 from the spine to the first column, so that the group lines never see
+# the dummies of the left column, whose plates are shorted to TOP
+paint_rect metal4 [expr {$top_spine - 2.4}] [expr {[unit_y 0] - 1.8}] \
+    [expr {[unit_x 0] - 1.2}] [expr {[unit_y [expr {$rows - 1}]] + 1.8}]
 foreach {first second} {1 2 5 6 9 10 13 14} {
     paint_rect metal6 [expr {$top_spine - 2.0}] [expr {[unit_y $first] - 0.82}] \
         $top_right [expr {[unit_y $second] + 0.82}]
