@@ -102,7 +102,7 @@ The comparator core (booster with its four 70 um cap_cmim tiles, bias, release d
 its back end) is drawn by one Magic script, `layout/core.tcl`, with the kit's device generators. It measures
 229 x 215 um (49,312 um2). The shifter followers and the boosted latch pair are common-centroid with dummies, and
 substrate ties lie within 10.3 um of every N+ area. Every bench that judges the core simulates its extraction
-with coupling capacitances (`parasitics = "c"`); the reference and the dac stay schematic.
+with coupling capacitances (`parasitics = "c"`).
 
 ![core layout](doc/core_layout.png)
 
@@ -110,12 +110,29 @@ with coupling capacitances (`parasitics = "c"`); the reference and the dac stay 
 netlist at every corner, and two planted faults (tests/faults/). `layout/rules.py` measures the latch-up tie
 distance (LU.b) and the wide-metal spacing rules on the GDS by itself.
 
+The dac is drawn by `layout/dac.tcl`. Its 256 array units and 256 reference-plate units of 2 x 2 um lie in one
+array of 16 rows by 32 columns at a 3.6 um pitch, inside a ring of 100 dummy units. Pairs of array rows alternate
+with pairs of reference rows, and each pair of rows shares one TopMetal1 strip, so the top plates form two combs
+(TOP from the left, REFP from the right). Every group of two units or more is symmetric about the centre of the
+array: the 128-unit and 64-unit groups fill whole rows, and the groups of 32 units down to 2 units share two rows
+that mirror each other, where bit 0 and the terminating unit take mirrored places at opposite ends. Each unit drops its Metal5 bottom
+plate to its group's Metal4 line under the row. The dummies join the strip above them (both plates on one net),
+so LVS drops them. The slices, rail switches, plate switches, VCM bias and followers lie in an nmos row and a pmos
+row below the array, and the sampling booster's four 24 um tiles beside them. The block measures about 210 x 112 um
+(23,486 um2).
+
+![dac layout](doc/dac_layout.png)
+
+`signoff/dac.toml` checks the dac alone: DRC, LVS, extraction and the DNL from the weights bench on the extracted
+dac at every corner. The extraction, not LVS, tells a 127-unit group from a 128-unit one, because LVS merges
+parallel capacitors.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: reference, booster, shifter, comparator, core, dac, and the top level pitch_lift |
-| layout/ | the Magic script of the core, the rule measurements and the layout plot |
+| layout/ | the Magic scripts of the core and the dac, the rule measurements and the layout plot |
 | rtl/ | sar_ctrl in SystemVerilog |
 | model/ | the real-number model of the analog top level in SystemVerilog |
 | tb/ | the d_cosim wrapper of sar_ctrl, the Icarus tests of sar_ctrl (enable, random start, reset), the self-checking logic bench around the model, the model's conversion and law testbenches, and the RTL side of the gate-level run |
@@ -123,7 +140,7 @@ distance (LU.b) and the wide-metal spacing rules on the GDS by itself.
 | benches/ | ngspice decks of the sign-off benches, the model bench, and the configurations of the crossing and offset records and of the ideal-array test |
 | measure/ | measurements of the benches (Python with NumPy) |
 | tests/ | pytest cases; synthetic inputs in tests/cases/ with their generators, deliberate-bug patches in tests/faults/ |
-| signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the core, the dac and the whole macro, the copies of the locked limits, the dac's own limits and the pending list |
 | doc/ | datasheet, design review table, design failure notes, crossing record, plots and their generators |
 
 ## Tools
