@@ -269,8 +269,7 @@ foreach net $buses {
     set x [expr {$x + 0.8}]
 }
 set array_x [expr {$x + 15.0}]
-set top_x [expr {$array_x - 9.5}]
-set row_start [expr {$top_x + 3.0}]
+set row_start [expr {$array_x - 6.5}]
 
 # nmos row with its substrate tie below
 set cursor $row_start
