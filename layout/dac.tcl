@@ -113,7 +113,7 @@ proc device {name type width length y facing cursor drain gate source} {
     return [expr {$via_x + 1.0}]
 }
 
-# capacitor array: 18 rows of 34 units at 3.6 um, the outer ring dummies
+# capacitor array: 16 rows of 32 units at 3.6 um inside a ring of dummies
 # rows 1 2 5 6 9 10 13 14 hold the binary array and the others the reference plate, so that
 # both plates are symmetric about the centre and each pair of rows shares one TopMetal1 strip
 
@@ -155,17 +155,16 @@ proc line_order {first second} {
     return [expr {[lsearch $order $first] - [lsearch $order $second]}]
 }
 
-# the side dummies stand 1 um further out, because their plates are shorted to the strip
-# above them and would otherwise add to the weight of the groups at the row ends
+# the side dummies stand 6.6 um out, which leaves room for a TopMetal1 spine with its spacing
+# between them and the array
 proc unit_x {column} {
     global array_x pitch columns
-    set x [expr {$array_x + $column * $pitch}]
     if {$column < 0} {
-        return [expr {$x - 1.0}]
+        return [expr {$array_x - 6.6}]
     } elseif {$column >= $columns} {
-        return [expr {$x + 1.0}]
+        return [expr {$array_x + ($columns - 1) * $pitch + 6.6}]
     }
-    return $x
+    return [expr {$array_x + $column * $pitch}]
 }
 
 proc unit_y {row} {
@@ -173,7 +172,10 @@ proc unit_y {row} {
     return [expr {$array_y + $row * $pitch}]
 }
 
-# dummy: a Metal5 tab out of the plate carries a TopVia1, so both plates join the strip above
+# dummy on VSS: its own TopMetal1 pad reaches out to a TopVia1 on a Metal5 tab of the plate, and
+# the plate drops to the Metal4 ring below
+# a dummy shorted to a floating plate upset the weights bench by 1 LSB at bit 7 in ngspice, though
+# it carries no charge
 proc dummy {name column row dx dy} {
     global unit_cell
     set x [unit_x $column]
@@ -183,6 +185,11 @@ proc dummy {name column row dx dy} {
     set tab_y [expr {$y + $dy * 2.2}]
     paint_rect metal5 [expr {$tab_x - 0.6}] [expr {$tab_y - 0.6}] [expr {$tab_x + 0.6}] [expr {$tab_y + 0.6}]
     paint_rect via5 [expr {$tab_x - 0.4}] [expr {$tab_y - 0.4}] [expr {$tab_x + 0.4}] [expr {$tab_y + 0.4}]
+    paint_rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    paint_rect metal6 [expr {$tab_x - 0.82}] [expr {$tab_y - 0.82}] [expr {$tab_x + 0.82}] [expr {$tab_y + 0.82}]
+    paint_rect metal6 [expr {$x + $dx * 0.82 - 0.82 * abs($dy)}] [expr {$y + $dy * 0.82 - 0.82 * abs($dx)}] \
+        [expr {$tab_x - $dx * 0.82 + 0.82 * abs($dy)}] [expr {$tab_y - $dy * 0.82 + 0.82 * abs($dx)}]
+    paint_rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 load dac
@@ -269,7 +276,7 @@ foreach net $buses {
     set x [expr {$x + 0.8}]
 }
 set array_x [expr {$x + 15.0}]
-set row_start [expr {$array_x - 6.5}]
+set row_start [expr {$array_x - 1.3}]
 
 # nmos row with its substrate tie below
 set cursor $row_start
@@ -358,38 +365,42 @@ for {set row 0} {$row < $rows} {incr row} {
     dummy dummy_right$row $columns $row 1 0
 }
 
-# TopMetal1 strips, TOP from the left and REFP from the right
-set tab_reach [expr {2.2 + 0.4 + 0.42}]
-set top_right [expr {[unit_x $columns] + $tab_reach}]
-set refp_left [expr {[unit_x -1] - $tab_reach}]
-set top_spine [expr {$refp_left - 1.64}]
-set refp_spine [expr {$top_right + 1.64}]
+# Metal4 VSS ring under the dummies; on the left it shields the group lines from the TOP spine
+set ring_left [expr {[unit_x -1] - 1.9}]
+set ring_right [expr {[unit_x $columns] + 1.9}]
+set ring_bottom [expr {[unit_y -1] - 1.6}]
+set ring_top [expr {[unit_y $rows] + 1.6}]
+paint_rect metal4 $ring_left $ring_bottom [expr {[unit_x 0] - 1.2}] $ring_top
+paint_rect metal4 [expr {[unit_x [expr {$columns - 1}]] + 0.6}] $ring_bottom $ring_right $ring_top
+paint_rect metal4 $ring_left $ring_bottom $ring_right [expr {[unit_y -1] + 1.6}]
+paint_rect metal4 $ring_left [expr {[unit_y $rows] - 1.6}] $ring_right $ring_top
 
-# VSS shield on Metal4 from the spine to the first column, so that the group lines never see
-# the dummies of the left column, whose plates are shorted to TOP
-paint_rect metal4 [expr {$top_spine - 2.4}] [expr {[unit_y 0] - 1.8}] \
-    [expr {[unit_x 0] - 1.2}] [expr {[unit_y [expr {$rows - 1}]] + 1.8}]
+# TopMetal1 strips, TOP from a spine on the left and REFP from one on the right; each spine
+# runs down between two dummies of the bottom row
+set top_right [expr {[unit_x [expr {$columns - 1}]] + 0.82}]
+set refp_left [expr {[unit_x 0] - 0.82}]
+set top_spine [expr {$refp_left - 1.66}]
+set refp_spine [expr {$top_right + 1.66}]
 foreach {first second} {1 2 5 6 9 10 13 14} {
-    paint_rect metal6 [expr {$top_spine - 2.0}] [expr {[unit_y $first] - 0.82}] \
+    paint_rect metal6 [expr {$top_spine - 1.64}] [expr {[unit_y $first] - 0.82}] \
         $top_right [expr {[unit_y $second] + 0.82}]
 }
-foreach {first second} {-1 0 3 4 7 8 11 12 15 16} {
-    set bottom [expr {[unit_y $first] - ($first < 0 ? $tab_reach : 0.82)}]
-    set top [expr {[unit_y $second] + ($second > 15 ? $tab_reach : 0.82)}]
-    paint_rect metal6 $refp_left $bottom [expr {$refp_spine + 2.0}] $top
+foreach {first second} {0 0 3 4 7 8 11 12 15 15} {
+    paint_rect metal6 $refp_left [expr {[unit_y $first] - 0.82}] \
+        [expr {$refp_spine + 1.64}] [expr {[unit_y $second] + 0.82}]
 }
-set drop_y [expr {[unit_y -1] - $tab_reach - 3.5}]
-vertical metal6 [expr {$top_spine - 1.0}] $drop_y [expr {[unit_y 14] + 0.82}] 2.0
-top_drop [expr {$top_spine - 1.0}] $drop_y
-set top_x [expr {$top_spine - 1.0}]
+set drop_y [expr {[unit_y -1] - 6.5}]
+set top_x [expr {$top_spine - 0.82}]
+vertical metal6 $top_x $drop_y [expr {[unit_y 14] + 0.82}] 1.64
+top_drop $top_x $drop_y
 vertical metal4 $top_x [expr {[dict get $tracks TOP] - 0.15}] $drop_y 0.3
 via 3 $top_x [dict get $tracks TOP]
 dict lappend reach TOP $top_x
 
 # REFP runs out to the right past the device rows
-set refp_x [expr {max($row_end, $refp_spine) + 2.5}]
-vertical metal6 [expr {$refp_spine + 1.0}] $drop_y [expr {[unit_y 16] + $tab_reach}] 2.0
-horizontal metal6 [expr {$refp_spine + 1.0}] $refp_x $drop_y 3.0
+set refp_x [expr {max($row_end, $ring_right) + 2.5}]
+vertical metal6 [expr {$refp_spine + 0.82}] $drop_y [expr {[unit_y 15] + 0.82}] 1.64
+horizontal metal6 [expr {$refp_spine + 0.82}] $refp_x $drop_y 3.0
 top_drop $refp_x $drop_y
 vertical metal4 $refp_x [expr {[dict get $tracks REFP] - 0.15}] $drop_y 0.3
 via 3 $refp_x [dict get $tracks REFP]
