@@ -113,13 +113,14 @@ distance (LU.b) and the wide-metal spacing rules on the GDS by itself.
 The dac is drawn by `layout/dac.tcl`. Its 256 array units and 256 reference-plate units of 2 x 2 um lie in one
 array of 16 rows by 32 columns at a 3.6 um pitch, inside a ring of 100 dummy units. Pairs of array rows alternate
 with pairs of reference rows, and each pair of rows shares one TopMetal1 strip, so the top plates form two combs
-(TOP from the left, REFP from the right). Every group of two units or more is symmetric about the centre of the
-array: the 128-unit and 64-unit groups fill whole rows, and the groups of 32 units down to 2 units share two rows
-that mirror each other, where bit 0 and the terminating unit take mirrored places at opposite ends. Each unit drops its Metal5 bottom
-plate to its group's Metal4 line under the row. The dummies join the strip above them (both plates on one net),
-so LVS drops them. The slices, rail switches, plate switches, VCM bias and followers lie in an nmos row and a pmos
-row below the array, and the sampling booster's four 24 um tiles beside them. The block measures about 210 x 112 um
-(23,486 um2).
+(TOP from a spine on the left, REFP from one on the right). Every group of two units or more is symmetric about
+the centre of the array: the 128-unit and 64-unit groups fill whole rows, and the groups of 32 units down to 2
+units share two rows that mirror each other, where bit 0 and the terminating unit take mirrored places at
+opposite ends. Each unit drops its Metal5 bottom plate to its group's Metal4 line under the row, and the lines
+leave the array on Metal2 under a Metal4 VSS ring that also lies under the dummies. Both plates of every dummy
+are on VSS, so LVS drops them. The slices, rail switches, plate switches, VCM bias and followers lie in an nmos
+row and a pmos row below the array, and the sampling booster's four 24 um tiles beside them. The block measures
+about 215 x 112 um (24,069 um2).
 
 ![dac layout](doc/dac_layout.png)
 
