@@ -130,7 +130,7 @@ proc trailing_zeros {value} {
     return $count
 }
 
-# groups 32 down to 1 share rows 5 and 10, spread along the row by the ruler sequence;
+# groups 32 down to 1 share rows 5 and 10, spread along the row by the ruler sequence
 # row 10 mirrors row 5 through the centre, with the terminating unit in place of bit 0
 proc group_of {row column} {
     switch $row {
@@ -174,8 +174,8 @@ proc unit_y {row} {
 
 # dummy on VSS: its own TopMetal1 pad reaches out to a TopVia1 on a Metal5 tab of the plate, and
 # the plate drops to the Metal4 ring below
-# a dummy shorted to a floating plate upset the weights bench by 1 LSB at bit 7 in ngspice, though
-# it carries no charge
+# dummies shorted to TOP or REFP instead moved bit 7 by about 1 LSB in the weights bench, though they
+# carry no charge, so the ring is kept off the floating plates
 proc dummy {name column row dx dy} {
     global unit_cell
     set x [unit_x $column]
@@ -341,7 +341,7 @@ for {set row 0} {$row < $rows} {incr row} {
             horizontal metal4 [expr {$bus - 0.15}] [expr {$last + 0.15}] $y 0.2
             paint_rect via3 [expr {$bus - 0.1}] [expr {$y - 0.1}] [expr {$bus + 0.1}] [expr {$y + 0.1}]
         } else {
-            # under the dummies and the spine on Metal2, beneath the shield
+            # out under the ring and the spine on Metal2
             # the drops are staggered, because GDS input merges cuts closer than 0.22 um into one
             set upper_x [expr {[unit_x 0] - 0.75 + $index * 0.6}]
             set lower_x [expr {$upper_x - 0.5}]
@@ -365,7 +365,7 @@ for {set row 0} {$row < $rows} {incr row} {
     dummy dummy_right$row $columns $row 1 0
 }
 
-# Metal4 VSS ring under the dummies; on the left it shields the group lines from the TOP spine
+# Metal4 VSS ring under the dummies, which on the left shields the group lines from the TOP spine
 set ring_left [expr {[unit_x -1] - 1.9}]
 set ring_right [expr {[unit_x $columns] + 1.9}]
 set ring_bottom [expr {[unit_y -1] - 1.6}]
@@ -375,8 +375,8 @@ paint_rect metal4 [expr {[unit_x [expr {$columns - 1}]] + 0.6}] $ring_bottom $ri
 paint_rect metal4 $ring_left $ring_bottom $ring_right [expr {[unit_y -1] + 1.6}]
 paint_rect metal4 $ring_left [expr {[unit_y $rows] - 1.6}] $ring_right $ring_top
 
-# TopMetal1 strips, TOP from a spine on the left and REFP from one on the right; each spine
-# runs down between two dummies of the bottom row
+# TopMetal1 strips, TOP from a spine on the left and REFP from one on the right
+# each spine runs down between two dummies of the bottom row
 set top_right [expr {[unit_x [expr {$columns - 1}]] + 0.82}]
 set refp_left [expr {[unit_x 0] - 0.82}]
 set top_spine [expr {$refp_left - 1.66}]
