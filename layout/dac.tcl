@@ -84,7 +84,7 @@ proc drop {net x y layer} {
     dict lappend reach $net $x
 }
 
-# one transistor at the cursor, drain and source led out 0.6 um to either side; returns the next cursor
+# one transistor at the cursor, drain and source led out 0.6 um to either side, returning the next cursor
 proc device {name type width length y facing cursor drain gate source} {
     global device_cells
     set key "$type $width $length $facing"
@@ -250,7 +250,7 @@ foreach bit {7 6 5 4 3 2 1 0} {
 dict set pmos_wells VDD [concat [dict get $pmos_wells VDD] $slices]
 lappend nmos_row {xmref sg13_hv_nmos 0.5 1 REFP VRSTS vcm}
 
-# tracks from bottom to top; TOP and REFP lowest, where no stub from the pmos row crosses them
+# tracks from bottom to top, TOP and REFP lowest, where no stub from the pmos row crosses them
 set nets {TOP VSS REFP vcm VRSTS VIN rail_low rail_high sample_b SMP_CLKB HIZ hiz_b VREF VDD
     BOOTS VAABS bias_n replica ISRC_DAC ISNK_DAC
     drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0 drive_term
