@@ -112,8 +112,35 @@ with the real reference stopped at ff_1v1_70c, vcm 0.2, in 6 of 36 runs with
 inputs moved by steps of 17 uV, each 5.5 us after the boost, at the release
 snap. With 165 fF from BOOT to ground, the figure that the extracted layout
 gives (Metal5 of the tiles over the substrate), none of the 36 stopped. The
-core is now simulated as its extraction in every bench that judges it, and the
-dac keeps the bottom-plate load at its own booster instance.
+core is now simulated as its extraction in every bench that judges it, and so
+is the dac, whose booster's bottom plate gets 74 fF from its extraction.
+
+Dac group lines coupled to the top plate
+----------------------------------------
+
+The first drawn array ran up to six Metal4 group lines under each row, out to
+the edges of the plates, and led them out under the side dummies, then shorted
+to TOP, and under the TOP spine. Each line coupled about 0.2 fF to TOP
+whatever the size of its group, and the lines at the plate edges up to 0.8 fF,
+so the 2-unit group weighed 2.26 LSB and the DNL on the extraction was 0.47
+LSB at tt. The lines now keep 0.45 um inside the plate edges and leave the
+array on Metal2 under a Metal4 VSS ring, and the buses of the small groups lie
+furthest from the TOP spine. The extraction then gives 0.32 to 0.43 fF from
+TOP to each unit's group net, and a DNL of 0.11 LSB at tt.
+
+Dac dummies on the floating plates
+----------------------------------
+
+The dummies of that array were shorted to the TopMetal1 strip above them, 16
+on TOP and 84 on REFP, and LVS dropped them. In the weights bench on the
+extraction the weight of bit 7 read 126.92 LSB and the terminating unit 3.04
+LSB at tt. The same netlist with those dummies moved to VSS read 127.88 LSB and
+1.13 LSB, and with every coupling capacitor also removed the dummies alone
+still moved the terminating unit from 1.02 to 4.8 LSB. A capacitor with both
+plates on one net carries no charge, and the cause inside the simulator was
+not found. The ring is now on VSS, so the TOP and REFP spines run between the
+array and the side dummies, which stand 6.6 um from the outer columns instead
+of 3.6 um.
 
 Failed operating point left the comparator dead
 -----------------------------------------------
