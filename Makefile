@@ -39,8 +39,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -f $@ || { tail -40 build/layout/$*.log; exit 1; }
 
-rules: $(CORE_GDS)
+rules: $(CORE_GDS) $(DAC_GDS)
 	$(PYTHON) layout/rules.py $(CORE_GDS)
+	$(PYTHON) layout/rules.py $(DAC_GDS)
 
 layout-png: doc/core_layout.png doc/dac_layout.png
 
