@@ -130,12 +130,30 @@ corner.
 
 ![reference layout](doc/reference_layout.png)
 
+The dac is drawn by `layout/dac.tcl`. Its 256 array units and 256 reference-plate units of 2 x 2 um lie in one
+array of 16 rows by 32 columns at a 3.6 um pitch, inside a ring of 100 dummy units. Pairs of array rows alternate
+with pairs of reference rows, and each pair of rows shares one TopMetal1 strip, so the top plates form two combs
+(TOP from a spine on the left, REFP from one on the right). Every group of two units or more is symmetric about
+the centre of the array: the 128-unit and 64-unit groups fill whole rows, and the groups of 32 units down to 2
+units share two rows that mirror each other, where bit 0 and the terminating unit take mirrored places at
+opposite ends. Each unit drops its Metal5 bottom plate to its group's Metal4 line under the row, and the lines
+leave the array on Metal2 under a Metal4 VSS ring that also lies under the dummies. Both plates of every dummy
+are on VSS, so LVS drops them. The slices, rail switches, plate switches, VCM bias and followers lie in an nmos
+row and a pmos row below the array, and the sampling booster's four 24 um tiles beside them. The block measures
+about 215 x 112 um (24,069 um2).
+
+![dac layout](doc/dac_layout.png)
+
+`signoff/dac.toml` checks the dac alone: DRC, LVS, extraction and the DNL from the weights bench on the extracted
+dac at every corner. The extraction, not LVS, tells a 127-unit group from a 128-unit one, because LVS merges
+parallel capacitors.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: reference, booster, shifter, comparator, core, dac, and the top level pitch_lift |
-| layout/ | the Magic scripts of the core and the reference, the rhigh marker step, the rule measurements and the layout plot |
+| layout/ | the Magic scripts of the core, the dac and the reference, the rhigh marker step, the rule and balance measurements and the layout plot |
 | rtl/ | sar_ctrl in SystemVerilog |
 | model/ | the real-number model of the analog top level in SystemVerilog |
 | tb/ | the d_cosim wrapper of sar_ctrl, the Icarus tests of sar_ctrl (enable, random start, reset), the self-checking logic bench around the model, the model's conversion and law testbenches, and the RTL side of the gate-level run |
@@ -143,7 +161,7 @@ corner.
 | benches/ | ngspice decks of the sign-off benches, the model bench, and the configurations of the crossing and offset records and of the ideal-array test |
 | measure/ | measurements of the benches (Python with NumPy) |
 | tests/ | pytest cases; synthetic inputs in tests/cases/ with their generators, deliberate-bug patches in tests/faults/ |
-| signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the core, the dac and the whole macro, the copies of the locked limits, the dac's own limits and the pending list |
 | doc/ | datasheet, design review table, design failure notes, crossing record, plots and their generators |
 
 ## Tools
