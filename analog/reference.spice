@@ -41,6 +41,9 @@ xr8 R7 VSS VSS rhigh w=0.5u l=140u b=0
 * the pull-up is fed from vp, not vdd, so it carries under a picoampere once the loop runs
 xmid IDLE VN VP VDD sg13_hv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnid IDLE VN VSS VSS sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* power-on kick: with EN high from power-up the pull-up from VP carries only picoamperes, so
+* IDLE follows the supply ramp through this capacitor and starts the injector
+xcid VDD IDLE cap_cmim w=5u l=5u
 xmib IDLEB IDLE VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnib IDLEB IDLE VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -142,6 +142,30 @@ not found. The ring is now on VSS, so the TOP and REFP spines run between the
 array and the side dummies, which stand 6.6 um from the outer columns instead
 of 3.6 um.
 
+Drawn reference that never started
+----------------------------------
+
+With the loop off, the idle detector's pull-up is fed from VP, which then
+carries about 1 pA, and it must charge the wiring of VP and IDLE before the
+start-up injector turns on. The schematic's estimated loads were 10 fF on VP
+and 2 fF on IDLE. The first drawn reference had about 115 fF on VP and 50 fF
+on IDLE, and at ss_0v9_0c after a 1 ms supply ramp with EN high its unit
+current was still about 0.001 nA at 3 ms. The start-up row read 0.84%,
+because it compares the current at 1.3 ms with the final one and both were
+near zero, so the reference's own deck now judges the unit current 2 ms after
+the ramp. The rows of devices now end beside the trunks, diodes and dummies
+are joined in Metal1, and the VP and IDLE trunks lie beside VDD, which gives
+63 fF on VP and 18 fF on IDLE. The loop then started 1.21 ms after the ramp
+began at ss_0v9_0c, before the start-up row reads it at 1.3 ms, but in the
+whole CI run of the models' configuration the decision deck, whose supply
+rises in 20 us with EN high, found the core unbiased 250 us later at
+ss_0v9_0c, common mode 0.2 V, in one of its six runs, and the preset and the
+decision both failed. A 5 x 5 um cap_cmim from VDD to IDLE now lifts IDLE
+with the supply ramp, so the injector starts the loop as soon as the supply
+allows: 437, 621 and 802 us after a 1 ms ramp begins at ff, tt and ss. Once
+the loop runs, the detector holds IDLE within 0.1 mV of VSS at every corner,
+and the unit currents are those of the schematic.
+
 Failed operating point left the comparator dead
 -----------------------------------------------
 

@@ -328,6 +328,32 @@ via 3 $vss_x $cap_y 0.9 0.3
 via 2 $vss_x $cap_y 0.9 0.3
 dict lappend ends VSS $cap_y
 
+# power-on kick capacitor: top plate to the VDD trunk, bottom plate down to the IDLE trunk
+set kick_cap [magic::gencell_makecell sg13g2::cap_cmim w 5 l 5]
+lassign [dict get $trunks IDLE] idle_x
+set kick_y [expr {$cap_y + $plate / 2.0 + 6.0}]
+place $kick_cap xcid 0 0
+select cell xcid
+lassign [box values] - - kick_plate
+delete
+set kick_x [expr {$vss_x + $kick_plate / 2.0 + 3.0}]
+place $kick_cap xcid $kick_x $kick_y
+set top_y [expr {$kick_y + 1.0}]
+set bottom_y [expr {$kick_y - $kick_plate / 2.0 - 1.5}]
+paint_rect metal6 [expr {$vdd_x - 1.5}] [expr {$top_y - 1.5}] $kick_x [expr {$top_y + 1.5}]
+paint_rect metal5 [expr {$vdd_x - 1.5}] [expr {$top_y - 1.5}] [expr {$vdd_x + 1.5}] [expr {$top_y + 1.5}]
+paint_rect via5 [expr {$vdd_x - 1.1}] [expr {$top_y - 1.1}] [expr {$vdd_x + 1.1}] [expr {$top_y + 1.1}]
+via 4 $vdd_x $top_y 0.3 0.3
+via 3 $vdd_x $top_y 0.3 0.3
+via 2 $vdd_x $top_y 0.3 0.3
+dict lappend ends VDD $top_y
+paint_rect metal5 [expr {$kick_x - 0.5}] [expr {$bottom_y - 0.5}] [expr {$kick_x + 0.5}] $kick_y
+paint_rect metal5 [expr {$idle_x - 0.5}] [expr {$bottom_y - 0.5}] [expr {$kick_x + 0.5}] [expr {$bottom_y + 0.5}]
+via 4 $idle_x $bottom_y 0.3 0.3
+via 3 $idle_x $bottom_y 0.3 0.3
+via 2 $idle_x $bottom_y 0.3 0.3
+dict lappend ends IDLE $bottom_y
+
 # trunks, the ports up to the top edge
 set ports {VDD VSS EN ISRC_CORE ISNK_CORE ISRC_DAC ISNK_DAC}
 dict for {net trunk} $trunks {
