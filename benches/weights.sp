@@ -10,10 +10,11 @@ vvdd vdd 0 pwl(0 0 20u {vdd})
 vvref vref 0 pwl(0 0 20u {vref})
 
 * enable, then the reference settles before the first sample
-* the wire load keeps ngspice from a timestep too small on the enable pin at a sampling edge
+* the wire load keeps ngspice from a timestep too small on the enable pin at a drive edge; with the
+* drawn reference 10 fF still stopped it at ff_1v1_70c, 30 fF did not
 ven en_src 0 pwl(0 0 25u 0 {25u+tedge} {vdd})
 ren en_src en 5k
-cen_load en 0 10f
+cen_load en 0 30f
 
 * comparator clock held high, the core's idle state, in which the converter also switches its drivers
 rcmp_clkb vdd cmp_clkb 5k

@@ -45,7 +45,8 @@ Block diagram
    * - reference
      - Self-biased beta multiplier in weak inversion with a poly resistor, a
        start-up circuit and power-down on EN. A mirror tree sends 5 nA units
-       of current to the core and the dac.
+       of current to the core and the dac. This block is drawn and
+       extracted.
    * - core
      - Comparator core: the five-transistor booster with a 29 pF cap_cmim
        capacitor, two p-type source followers from the boosted rail VAAB, the
@@ -56,7 +57,8 @@ Block diagram
      - 256 unit capacitors in binary groups with a terminating unit, a
        reference plate of 256 units, sampling switches driven from a second
        booster, tri-state bottom-plate drivers from VREF, and the common
-       level with a follower pair that drives only while sampling.
+       level with a follower pair that drives only while sampling. This
+       block is drawn and extracted.
    * - sar_ctrl
      - Enable synchroniser, wake-up count, sequence, gating of both booster
        clocks, bit register and output register, in SystemVerilog.
@@ -283,9 +285,53 @@ Each plot is written by ``doc/plots.py`` from the run named in its footer.
    Output spectrum of the model for a slow sine near full scale, with the
    comparator noise estimate included.
 
+
+Layout
+------
+
+Each analog block is drawn by its own Magic script with the kit's device
+generators and simulated as its extraction with coupling capacitances in
+every bench. Each has a configuration of its own with DRC, LVS, extraction
+and one row on the block alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 16 54
+
+   * - Block
+     - Script
+     - Size (um)
+     - Matching and guarding
+   * - core
+     - ``layout/core.tcl``
+     - 143.2 x 168.0
+     - Devices under the booster tiles below a VSS Metal4 sheet. Pair,
+       shifter followers and shifter sources common-centroid with dummies,
+       front end mirrored about the pair's axis. Closed p+ ring round the
+       pair, p+ ring inside an n-well ring round the latch and shifters.
+   * - dac
+     - ``layout/dac.tcl``
+     - 214.7 x 112.1
+     - 512 units of 2 x 2 um in one array, every group symmetric about its
+       centre, reference-plate rows interleaved, a ring of 100 dummy units on
+       VSS.
+   * - reference
+     - ``layout/reference.tcl``
+     - 142.9 x 85.4
+     - Multiplier pair in one common-centroid row with dummies, pmos mirror
+       row centred on the dac's source, rhigh bank in its own substrate ring.
+
 .. figure:: core_layout.png
 
-   Layout of the comparator core, 229 x 215 um.
+   Layout of the comparator core.
+
+.. figure:: dac_layout.png
+
+   Layout of the dac.
+
+.. figure:: reference_layout.png
+
+   Layout of the reference.
 
 Real-number model
 -----------------
@@ -422,4 +468,6 @@ Not characterised
   and the linearity rows in the dac and its load.
 - Clock frequencies other than 16 kHz, and inputs that change during a
   conversion.
-- Layout of the reference, the dac and sar_ctrl. Only the core is drawn.
+- A layout of the whole macro. The reference, the core and the dac are drawn
+  and extracted one by one, sar_ctrl is routed by the flow on its own, and
+  the wires between the blocks are estimated loads.

@@ -412,3 +412,69 @@ covered by the run or test in its last column.
        measured on the circuit at the corner.
      - The dac fault moves the model's weights (D1); the model bench fails
        when the search ends at its edge.
+   * - D6
+     - The drawn core was 229.25 x 215.1 um (49,312 um2), 2.3 times what it
+       needed: nothing lay under the 143.2 x 143.2 um capacitor sheet, and
+       the block beside it was empty.
+     - high
+     - The core is redrawn with the booster, bias, release delay and output
+       logic in rows under the lower tiles and the front end above them,
+       under a VSS Metal4 sheet that lies between the devices and BOOT. The
+       kit's DRC limits unslotted Metal4 to 30 um (Slt.c.M4), so the sheet is
+       seven strips with 1 um cuts in pairs about the pair's axis. BOOT gains
+       1.23 pF to VSS (1.398 pF against 0.165 pF).
+     - The core measures 143.2 x 168.0 um (24,051 um2). The top 17 um of the
+       front end reaches past the tiles' upper edge, still under the sheet.
+       ``signoff/core.toml`` (DRC, LVS, ``decision_correct`` at every corner)
+       and the offset and decision rows of the models' configuration judge
+       the extraction (CHECKRUN).
+   * - D7
+     - The latch outputs ran about 320 um each, because the second latch's
+       inputs and the arming detector sat in the booster rows, and their
+       neighbours differed (to RELEASE 0.764 against 0.175 fF).
+     - high
+     - The second latch's inputs (xbp, xbn) sit in the row beside the latch
+       load and the arming detector (xdp, xdn) at the ends of the load row,
+       both mirrored about the pair's axis, and DECP/DECN and LATCHP/LATCHN
+       share tracks left and right of the axis.
+     - ``layout/balance.py`` in ``make rules`` (part of ``make check``)
+       compares the extracted coupling of LATCHP and LATCHN, SHIFTP and
+       SHIFTN, INP and INN, and DECP and DECN to each neighbour net, with the
+       mirrored neighbour taken as the partner, within 10%. BALANCECHECK
+   * - D8
+     - The core had no guard rings, each follower's well lay 1.885 um from
+       the VAAB well with no tie between, and the BOOT sheet had no
+       substrate ties beside it.
+     - high
+     - A closed p+ ring surrounds the pair and its tail, a p+ ring inside an
+       n-well ring on VDD surrounds the latch, the shifter sources and the
+       followers, p+ strips lie between the VAAB well and the follower wells
+       and between the two follower rows, and substrate strips run above and
+       below every row under the tiles.
+     - ``layout/rules.py`` measures the worst distance from N+ active to a
+       substrate tie (LU.b) on the GDS, and the ``layout_no_ties`` fault
+       makes it say "no pSD tie". LUBCHECK
+   * - D9
+     - The layout script had grown into a small router, with 218 and 259
+       decimal literals copied from the generators' sizes, and the matched
+       row with dummies written three times.
+     - medium
+     - One ``row`` procedure places each device row with its fixed track
+       table, ``matched_row`` adds the dummies, and pitches come from the
+       bounds of the generated cells. The script has 645 lines against 966
+       and 320 decimal literals against 580.
+     - The script is still about two thirds of its old length, not half: it
+       keeps a reach table and a collision check for the band trunks, which
+       are placed at the nearest free place beside their devices. That part
+       of the finding stays open.
+   * - D10
+     - The shifter current sources were one column P N P N P N, three units
+       a side, which cannot share one centroid, and the shifter outputs
+       shared 24.46 fF through Metal3 trunks at 1.0 um pitch.
+     - medium
+     - Four units of 1/26.5 um a side (3.75 nA each) in two columns, P N P N
+       beside N P N P, between dummies. A mirror run at tt, ss and ff gave
+       the same 15 nA a side as the three 1/20 um units within 0.2%. SHIFTP
+       and SHIFTN now share 7.68 fF.
+     - ``layout/balance.py`` (D7) and the offset rows with mismatch on the
+       extracted core (OFFSETCHECK).
