@@ -6,14 +6,15 @@ core decision on a small input after a preset cycle of the other sign
 * set beyond a measured offset
 .param vcm=0.5 vid=0.002 vos=0
 .param vpre={vid >= vos ? -0.05 : 0.05}
-.param tpre=250u tmeas=312.5u thalf=31.25u tedge=5n
+.param tpre=130u tmeas=192.5u thalf=31.25u tedge=5n
 * maximum timestep of 40 ns, 20 ns at the fast corner's 1.1 V, where longer steps stopped
 * ngspice at the latch's decision (1 of 15 offset samples at 30 ns and at 40 ns, 4 of 15 at 50 ns)
 .param tmax={vdd > 1.05 ? 20n : 40n}
 .csparam vdd_c={vdd} vid_c={vid} vos_c={vos} tmeas_c={tmeas} tmax_c={tmax}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed
-* the reference settles within about 130 us at the slow corner, well before the preset cycle
+* the reference starts on the ramp and settles within about 90 us at the slow corner, before the
+* preset cycle; with the preset at 250 us the decision times at ss and ff were the same within 5 ns
 vdd VDD 0 pwl(0 0 20u {vdd})
 xdut VDD 0 CMP_CLKB INP INN CMP ISRC_CORE ISNK_CORE core
 xreference VDD 0 VDD ISRC_CORE ISNK_CORE ISRC_DAC ISNK_DAC reference

@@ -4,7 +4,7 @@ core input offset by binary search on the boosted latch's decision
 
 .param vcm=0.5
 .param search_steps=8 search_span=15m
-.param tfirst=250u tperiod=62.5u thalf=31.25u tedge=5n
+.param tfirst=130u tperiod=62.5u thalf=31.25u tedge=5n
 * maximum timestep of 40 ns, 20 ns at the fast corner's 1.1 V, where longer steps stopped
 * ngspice at the latch's decision (1 of 15 offset samples at 30 ns and at 40 ns, 4 of 15 at 50 ns)
 .param tmax={vdd > 1.05 ? 20n : 40n}
@@ -12,7 +12,8 @@ core input offset by binary search on the boosted latch's decision
 .csparam steps_c={search_steps} span_c={search_span}
 
 * supply ramped from zero with the reference enabled, so no operating point is needed
-* the reference settles within about 130 us at the slow corner, well before the first step
+* the reference starts on the ramp and settles within about 90 us at the slow corner, before the
+* first step
 vdd VDD 0 pwl(0 0 20u {vdd})
 xdut VDD 0 CMP_CLKB INP INN CMP ISRC_CORE ISNK_CORE core
 xreference VDD 0 VDD ISRC_CORE ISNK_CORE ISRC_DAC ISNK_DAC reference
