@@ -47,13 +47,16 @@ $(REFERENCE_GDS): layout/reference.tcl layout/rhigh_marks.py
 	test -f $@ || { tail -40 build/layout/reference.log; exit 1; }
 	$(PYTHON) layout/rhigh_marks.py $@ || { rm -f $@; exit 1; }
 
-# the core's mirrored pairs are judged on its extraction, which signoff writes in seconds
+# the core's mirrored pairs are judged on its extraction, which signoff writes in seconds; the dac's
+# plates are printed only, because TOP's bottom plates are its groups' lines and REFP's are on VSS
 rules: $(CORE_GDS) $(DAC_GDS) $(REFERENCE_GDS)
 	$(PYTHON) layout/rules.py $(CORE_GDS)
 	$(PYTHON) layout/rules.py $(DAC_GDS)
 	$(PYTHON) layout/rules.py $(REFERENCE_GDS)
 	signoff extract signoff/core.toml core
 	$(PYTHON) layout/balance.py build/extracted/core.spice
+	signoff extract signoff/dac.toml dac
+	$(PYTHON) layout/balance.py build/extracted/dac.spice --report TOP REFP
 
 layout-png: doc/core_layout.png doc/dac_layout.png doc/reference_layout.png
 

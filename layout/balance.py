@@ -85,22 +85,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Neighbour capacitances of the mirrored net pairs in an extracted core")
     parser.add_argument("netlist", nargs="?", default="build/extracted/core.spice")
+    parser.add_argument("--report", nargs=2, metavar=("FIRST", "SECOND"),
+                        help="print the neighbours of one pair and judge nothing")
     args = parser.parse_args(argv)
 
+    pairs = [tuple(name.lower() for name in args.report)] if args.report else PAIRS
     try:
         couplings = read_couplings(args.netlist)
         nets = {net for key in couplings for net in key}
         failed = False
-        for first_name, second_name in PAIRS:
+        for first_name, second_name in pairs:
             first, second, rows = compare(couplings, nets, first_name, second_name)
             print(f"{first} against {second} (fF)")
             for label, a, b, difference, verdict in rows:
                 spread = "" if difference is None else f"{100 * difference:5.1f}%"
+                verdict = "" if args.report and verdict != "below floor" else verdict
                 print(f"  {label:36s} {a:8.3f} {b:8.3f} {spread:>7s}  {verdict}")
                 failed |= verdict == "FAIL"
+            totals = [sum(neighbours(couplings, net).values()) for net in (first, second)]
+            print(f"  {'total':36s} {totals[0]:8.3f} {totals[1]:8.3f}")
     except BalanceError as error:
         print(f"error: {error}")
         return 1
+    if args.report:
+        print("printed, not judged")
+        return 0
     print("BALANCE FAIL" if failed else "BALANCE PASS")
     return 1 if failed else 0
 
