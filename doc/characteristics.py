@@ -11,9 +11,9 @@ from run_values import CORNERS, OFFSET_ROWS, TYPICAL, ValuesError, of_row, read
 SUPPLY = {"tt_1v0_27c": 1.0, "ss_0v9_0c": 0.9, "ff_1v1_70c": 1.1}
 
 EXTRACTED = "transistors, extracted core"
-WHOLE = "transistors, extracted core with the schematic reference and dac"
-REFERENCE = "transistors, schematic reference with the core and dac as loads"
-DAC = "transistors, schematic dac with the extracted core as its load"
+WHOLE = "transistors, extracted reference, core and dac"
+REFERENCE = "transistors, extracted reference with the core and dac as loads"
+DAC = "transistors, extracted dac, core and reference"
 
 # row, parameter, condition, source; the worst is the largest unless the row has a minimum
 ROWS = [

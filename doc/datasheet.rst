@@ -212,9 +212,10 @@ of its set bits' weights. DNL is the width of codes 1 to 254 less 1 LSB, INL
 is the distance from the line through the first and last transitions
 (endpoint INL), and a code of zero width or less is missing.
 
-The figures below come from the clean-clone CI run of commit 4d6ecb9, on the schematic dac with the
-extracted core as its load. The 30 mismatch samples draw every cap_cmim unit
-and transistor with the kit's mismatch, with fixed seeds.
+The figures below come from the clean-clone CI run of commit 36b9cb2, on the
+extracted dac with the extracted core and reference. The 30 mismatch samples
+draw every cap_cmim unit and transistor with the kit's mismatch, with fixed
+seeds.
 
 .. list-table::
    :header-rows: 1
@@ -227,17 +228,17 @@ and transistor with the kit's mismatch, with fixed seeds.
      - 30 samples at tt, median
      - 30 samples at tt, worst
    * - DNL, worst magnitude (LSB)
-     - 0.00056
-     - 0.0014
-     - 0.00041
-     - 0.068
-     - 0.171
+     - 0.111
+     - 0.101
+     - 0.122
+     - 0.146
+     - 0.195
    * - INL, worst magnitude (LSB)
-     - 0.00037
-     - 0.0014
-     - 0.00045
-     - 0.056
-     - 0.121
+     - 0.082
+     - 0.075
+     - 0.090
+     - 0.100
+     - 0.133
    * - Missing codes
      - 0
      - 0
@@ -245,11 +246,25 @@ and transistor with the kit's mismatch, with fixed seeds.
      - 0
      - 0
 
-The worst DNL of a sample sits at one of the largest carries (code 127 in 11
-samples, 63 in 10, 31 in 8), as the unit capacitors' mismatch predicts. The
-DNL of code 127 has a standard deviation of 0.074 LSB over the samples,
-against 0.5% x sqrt(255) = 0.080 LSB for independent units of 0.5%. The group weights of each corner are in the last table of
-the electrical characteristics.
+Without mismatch the worst DNL sits at code 127 at every corner, where the
+drawn array's group lines add about 0.3 fF of coupling to TOP for each unit
+and the 128-unit group reads 127.77 LSB at tt. The worst DNL of a sample sits
+at one of the largest carries (code 127 in 17 samples, 31 in 10, 63 in 3).
+Over the samples the DNL of code 127 has a mean of -0.113 LSB and a standard
+deviation of 0.050 LSB, below the 0.080 LSB that independent units of 0.5%
+give (0.5% x sqrt(255)) and the 0.074 LSB that the schematic dac gave in the
+clean-clone CI run of commit 4d6ecb9. The cause of the lower spread was not
+found. The group weights of each corner are in the last table of the
+electrical characteristics.
+
+With the dac drawn, the transistors read 1 LSB below the ideal code at tt on
+4 of the 16 inputs (0.1533, 0.3133, 0.6333 and 0.7933 V), each 0.08 to 0.24
+LSB above its ideal transition, while the model, with the measured weights
+and the comparator's offset, reads the ideal code on all 16. The input at
+0.4733 V, 0.16 LSB above its transition, reads its ideal code on both. Some
+transitions of the converter thus sit up to about 0.25 LSB above those that
+the weights deck and the offset deck predict, which puts ``model_agreement``
+and the code error at tt at 1 LSB. The cause was not found.
 
 Plots
 -----
@@ -264,7 +279,7 @@ Each plot is written by ``doc/plots.py`` from the run named in its footer.
 .. figure:: linearity.png
 
    DNL and INL against code from the group weights that the weights deck
-   measures on the schematic dac at tt, without mismatch and over the range
+   measures on the extracted dac at tt, without mismatch and over the range
    of 30 mismatch samples.
 
 .. figure:: decision_time.png
@@ -464,8 +479,9 @@ Not characterised
   has no periodic noise analysis.
 - Process and passive crossings beyond the three corners, other than those in
   the crossings table.
-- Mismatch in the reference. The offset rows draw mismatch in the core alone,
-  and the linearity rows in the dac and its load.
+- The spread of the reference's currents under mismatch. Mismatch samples run
+  only in the offset and linearity rows, which judge the comparator's offset
+  and the dac's weights.
 - Clock frequencies other than 16 kHz, and inputs that change during a
   conversion.
 - A layout of the whole macro. The reference, the core and the dac are drawn

@@ -427,7 +427,12 @@ covered by the run or test in its last column.
        front end reaches past the tiles' upper edge, still under the sheet.
        ``signoff/core.toml`` (DRC, LVS, ``decision_correct`` at every corner)
        and the offset and decision rows of the models' configuration judge
-       the extraction (CHECKRUN).
+       the extraction. In the clean-clone CI run of commit 36b9cb2 the
+       offset sigma was 1.657, 1.007 and 0.925 mV at tt, ss and ff, against
+       2.036, 1.704 and 1.700 mV on the old drawing (run of commit 4d6ecb9),
+       and the slowest decision on 2 mV took 22.0 us at ss (21.0 us before).
+       BOOT's larger load put the power at tt at 161.6 nW with the dac and
+       the reference drawn as well (143.5 nW before).
    * - D7
      - The latch outputs ran about 320 um each, because the second latch's
        inputs and the arming detector sat in the booster rows, and their
@@ -440,7 +445,16 @@ covered by the run or test in its last column.
      - ``layout/balance.py`` in ``make rules`` (part of ``make check``)
        compares the extracted coupling of LATCHP and LATCHN, SHIFTP and
        SHIFTN, INP and INN, and DECP and DECN to each neighbour net, with the
-       mirrored neighbour taken as the partner, within 10%. BALANCECHECK
+       mirrored neighbour taken as the partner, within 10%. In the
+       clean-clone CI run of commit 36b9cb2 every judged neighbour was
+       within 4.0% (to VSS 18.64 and 19.43 fF for LATCHP and LATCHN, 35.10
+       and 35.12 fF for SHIFTP and SHIFTN; to RELEASE 0.320 fF each), where
+       the old drawing failed 11 neighbours. From the same extraction,
+       LATCHP and LATCHN share 4.50 fF (9.30 fF before) and SHIFTP and
+       SHIFTN 7.68 fF (24.46 fF before). The dac's TOP and REFP are printed
+       and not judged, because TOP's bottom plates are its groups' lines and
+       REFP's are on VSS: 176.4 and 191.8 fF of wiring, 67.0 fF between
+       them.
    * - D8
      - The core had no guard rings, each follower's well lay 1.885 um from
        the VAAB well with no tie between, and the BOOT sheet had no
@@ -453,7 +467,10 @@ covered by the run or test in its last column.
        below every row under the tiles.
      - ``layout/rules.py`` measures the worst distance from N+ active to a
        substrate tie (LU.b) on the GDS, and the ``layout_no_ties`` fault
-       makes it say "no pSD tie". LUBCHECK
+       makes it say "no pSD tie". In the clean-clone CI run of commit
+       36b9cb2 the worst distance was 13.33 um on the core, 3.01 um on the
+       dac and 13.33 um on the reference, against the limit of 20 um, and
+       both core faults were caught.
    * - D9
      - The layout script had grown into a small router, with 218 and 259
        decimal literals copied from the generators' sizes, and the matched
@@ -477,4 +494,41 @@ covered by the run or test in its last column.
        the same 15 nA a side as the three 1/20 um units within 0.2%. SHIFTP
        and SHIFTN now share 7.68 fF.
      - ``layout/balance.py`` (D7) and the offset rows with mismatch on the
-       extracted core (OFFSETCHECK).
+       extracted core (D6). The balance check found SHIFTP and SHIFTN within
+       0.1% to VSS and to the inputs.
+   * - D11
+     - Found while drawing the reference: with EN high from power-up the idle
+       detector's pull-up, fed from VP, carries picoamperes, and the drawn
+       start-up nets (63 fF on VP, 18 fF on IDLE against 10 and 2 fF
+       estimated) held the loop off. The start-up row cannot see this when
+       the loop never starts, because it compares the current at 1.3 ms with
+       a final current that is zero as well.
+     - high
+     - A 5 x 5 um cap_cmim from VDD to IDLE lifts IDLE with the supply ramp,
+       so the injector starts the loop as soon as the supply allows (design
+       failures, drawn reference that never started). The offset and
+       decision decks, whose reference starts on their own supply ramp, now
+       begin 120 us earlier.
+     - ``signoff/reference.toml``: the unit current 2 ms after a 1 ms ramp
+       with EN high at every corner, on the extraction: 5.02, 3.40 and
+       8.56 nA at tt, ss and ff in the clean-clone CI run of commit 36b9cb2.
+       The decision rows at ss, whose deck ramps the supply in 20 us with EN
+       high, failed in one of six runs before the capacitor and held in that
+       run.
+   * - D12
+     - Found while drawing the dac: group lines that ran to the plate edges
+       coupled up to 0.8 fF each to TOP, whatever their group's size, and
+       dummies shorted to the floating plates moved the measured weights by
+       about 1 LSB.
+     - medium
+     - Group lines keep inside the plate edges and leave the array on Metal2
+       under a VSS Metal4 ring, and both plates of every dummy are on VSS
+       (design failures).
+     - ``signoff/dac.toml``: DNL from the weights deck on the extraction at
+       every corner (0.102 to 0.122 LSB in the clean-clone CI run of commit
+       36b9cb2), and the linearity rows of the models' configuration, which
+       now simulate the extracted dac. The dac's layout fault
+       (``tests/faults/dac_unit_moved.patch``, one unit of the 128-unit
+       group on the 64-unit group's line in the drawn array alone) is caught
+       by LVS, which compares the merged areas of each group (508 against
+       512 um2), in the clean-clone CI run of commit 36b9cb2.

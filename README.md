@@ -43,49 +43,50 @@ own, so after a supply ramp with EN high its registers start in a random state. 
 ## Results
 
 The table is `spec/table.md` of the `signoff run signoff/pitch_lift.toml` that `.ci/run` made on a clean clone
-of commit 4d6ecb9 (2026-12-26, verdict SIGNOFF PASS; `signoff/core.toml` gave SIGNOFF PASS in the same run, which
-took 17 min 52 s on 8 cores and 120 CPU-minutes). In every bench the core is its extraction from layout/core.tcl,
-while the reference and the dac are schematics, so signoff reports the rows of the SPICE benches "on the
-schematic". The model, logic and flow rows come from the project's own command benches. The rows after the flow's
-are the project's own: the budgets of the boosted rail, the offset at the slow and fast corners, the dac's DNL, INL
-and missing codes from its measured group weights, the enable cut on transistors and the comparator noise, an
-estimate from .noise. The [datasheet](doc/datasheet.rst) gives the same
-run's figures as minimum, typical and maximum over the corners, the power of each block and the plots.
+of commit 36b9cb2 (2026-12-26, verdict SIGNOFF PASS; `signoff/core.toml`, `signoff/dac.toml` and
+`signoff/reference.toml` gave SIGNOFF PASS in the same run, which took 19 min 23 s on 8 cores and 130 CPU-minutes).
+In every bench the reference, the core and the dac are their extractions from layout/reference.tcl, layout/core.tcl
+and layout/dac.tcl, so signoff reports the rows of the SPICE benches as met on the configured netlists. The model,
+logic and flow rows come from the project's own command benches. The rows after the flow's are the project's own:
+the budgets of the boosted rail, the offset at the slow and fast corners, the dac's DNL, INL and missing codes from
+its measured group weights, the enable cut on transistors and the comparator noise, an estimate from .noise. The
+[datasheet](doc/datasheet.rst) gives the same run's figures as minimum, typical and maximum over the corners, the
+power of each block and the plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors | at most 1 | 0 | LSB | tt_1v0_27c | 0 | 0 | met on the schematic |
-| Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors with the extracted core | at most 2 | 1 | LSB | ss_0v9_0c | 0 | 1 | met on the schematic |
-| Code reversals over the sixteen rising inputs, transistors with the extracted core | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met on the schematic |
-| First valid code after enable rises, transistors | at most 1.5 | 1.181 | ms | tt_1v0_27c | 1.181 | 1.181 | met on the schematic |
-| Average power from VDD and VREF at 1 kS/s, logic excluded, transistors | at most 300 | 143.54 | nW | tt_1v0_27c | 143.54 | 143.54 | met on the schematic |
-| Code error at a 0.85 V supply and reference, transistors | at most 1 | 1 | LSB | tt_1v0_27c vdd=0.85 vref=0.85 | 1 | 1 | met on the schematic (stretch) |
-| Reference current within 5% of its final value after enable rises, transistors | at most 300 | 130.51 | us | ss_0v9_0c | 28.141 | 130.51 | met on the schematic |
-| Reference current error 300 us after a 1 ms supply ramp with enable high, transistors | at most 5 | 3.2974e-05 | % | tt_1v0_27c | 1.2092e-06 | 3.2974e-05 | met on the schematic |
-| Analog current from VDD and VREF with enable low, transistors | at most 5 | 0.23339 | nA | ff_1v1_70c | 0.00151 | 0.23339 | met on the schematic |
-| Wrong decisions on a 2 mV input, common mode 0.2 to 0.8 V, extracted core | at most 0 | 0 |  | tt_1v0_27c vcm=0.2 vid=-0.002 | 0 | 0 | met on the schematic |
-| Decision time on a 2 mV input from the clock edge, common mode 0.2 to 0.8 V, extracted core | at most 30 | 21.018 | us | ss_0v9_0c vcm=0.2 vid=0.002 | 10.68 | 21.018 | met on the schematic |
-| Input offset sigma, untrimmed, typical mismatch, extracted core | at most 3 | 2.0357 | mV | tt_1v0_27c vcm=0.5, sigma of 30 samples | 2.0357 | 2.0357 | met on the schematic |
-| Largest code difference between the model and the transistors, sixteen DC inputs | at most 1 | 1 | LSB | ss_0v9_0c | 0 | 1 | met on the schematic |
-| SNDR of the model for a slow full-scale sine | at least 46 | 49.47 | dB | tt_1v0_27c | 49.47 | 49.47 | met on the schematic (stretch) |
+| Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors | at most 1 | 1 | LSB | tt_1v0_27c | 1 | 1 | met |
+| Code error, sixteen DC inputs from 0.1 to 0.9 V, transistors with the extracted core | at most 2 | 1 | LSB | tt_1v0_27c | 1 | 1 | met |
+| Code reversals over the sixteen rising inputs, transistors with the extracted core | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
+| First valid code after enable rises, transistors | at most 1.5 | 1.181 | ms | tt_1v0_27c | 1.181 | 1.181 | met |
+| Average power from VDD and VREF at 1 kS/s, logic excluded, transistors | at most 300 | 161.58 | nW | tt_1v0_27c | 161.58 | 161.58 | met |
+| Code error at a 0.85 V supply and reference, transistors | at most 1 | 1 | LSB | tt_1v0_27c vdd=0.85 vref=0.85 | 1 | 1 | met (stretch) |
+| Reference current within 5% of its final value after enable rises, transistors | at most 300 | 72.121 | us | ss_0v9_0c | 16.836 | 72.121 | met |
+| Reference current error 300 us after a 1 ms supply ramp with enable high, transistors | at most 5 | 3.2715e-05 | % | tt_1v0_27c | 2.5418e-06 | 3.2715e-05 | met |
+| Analog current from VDD and VREF with enable low, transistors | at most 5 | 0.23629 | nA | ff_1v1_70c | 0.0013486 | 0.23629 | met |
+| Wrong decisions on a 2 mV input, common mode 0.2 to 0.8 V, extracted core | at most 0 | 0 |  | tt_1v0_27c vcm=0.2 vid=-0.002 | 0 | 0 | met |
+| Decision time on a 2 mV input from the clock edge, common mode 0.2 to 0.8 V, extracted core | at most 30 | 22.003 | us | ss_0v9_0c vcm=0.2 vid=0.002 | 11.393 | 22.003 | met |
+| Input offset sigma, untrimmed, typical mismatch, extracted core | at most 3 | 1.6574 | mV | tt_1v0_27c vcm=0.5, sigma of 30 samples | 1.6574 | 1.6574 | met |
+| Largest code difference between the model and the transistors, sixteen DC inputs | at most 1 | 1 | LSB | tt_1v0_27c | 1 | 1 | met |
+| SNDR of the model for a slow full-scale sine | at least 46 | 49.29 | dB | tt_1v0_27c | 49.29 | 49.29 | met (stretch) |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
 | Outputs still unknown after reset in the Icarus reset test | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
 | Routing and antenna violations of the logic after the stock OpenROAD flow | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 998.61 | ns | tt_1v0_27c | 998.61 | 998.61 | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1201 | ns | tt_1v0_27c | 0.1201 | 0.1201 | met |
-| Boosted rail at the decision, 15 us after each boost, lowest of eight boosts, transistors (project budget) | at least 1.7 | 1.7574 | V | ss_0v9_0c | 1.7574 | 2.0823 | met on the schematic |
-| Highest boosted rail over eight boosts, transistors (project reliability budget) | at most 2.2 | 2.1841 | V | ff_1v1_70c | 1.7915 | 2.1841 | met on the schematic |
-| Input offset sigma, untrimmed, typical mismatch, extracted core, slow corner (project row) | at most 3 | 1.7044 | mV | ss_0v9_0c vcm=0.5, sigma of 15 samples | 1.7044 | 1.7044 | met on the schematic |
-| Input offset sigma, untrimmed, typical mismatch, extracted core, fast corner (project row) | at most 3 | 1.7004 | mV | ff_1v1_70c vcm=0.5, sigma of 15 samples | 1.7004 | 1.7004 | met on the schematic |
-| Worst DNL magnitude from the measured group weights, no mismatch (project row) | at most 0.5 | 0.001356 | LSB | ss_0v9_0c | 0.00041473 | 0.001356 | met on the schematic |
-| Worst INL magnitude from the measured group weights, no mismatch (project row) | at most 0.5 | 0.0013643 | LSB | ss_0v9_0c | 0.0003713 | 0.0013643 | met on the schematic |
-| Missing codes from the measured group weights, no mismatch (project row) | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met on the schematic |
-| Worst DNL magnitude from the measured group weights, typical mismatch, every sample (project row) | at most 0.5 | 0.17057 | LSB | tt_1v0_27c sample 2 | 0.023966 | 0.17057 | met on the schematic |
-| Worst INL magnitude from the measured group weights, typical mismatch, every sample (project row) | at most 0.5 | 0.12108 | LSB | tt_1v0_27c sample 14 | 0.022904 | 0.12108 | met on the schematic |
-| Missing codes from the measured group weights, typical mismatch, every sample (project row) | at most 0 | 0 |  | tt_1v0_27c sample 1 | 0 | 0 | met on the schematic |
-| DRDY pulses from a conversion cut by enable falling in cycle 8, transistors (project row) | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met on the schematic |
-| Code error of the first conversion after enable returns, transistors (project row) | at most 1 | 0 | LSB | tt_1v0_27c | 0 | 0 | met on the schematic |
-| Comparator input-referred rms noise, an estimate from .noise on the schematic shifter and latch at the corner's release values (project budget) | at most 500 | 192.39 | uV | ff_1v1_70c | 147.61 | 192.39 | met on the schematic |
+| Boosted rail at the decision, 15 us after each boost, lowest of eight boosts, transistors (project budget) | at least 1.7 | 1.7473 | V | ss_0v9_0c | 1.7473 | 2.0634 | met |
+| Highest boosted rail over eight boosts, transistors (project reliability budget) | at most 2.2 | 2.1781 | V | ff_1v1_70c | 1.7854 | 2.1781 | met |
+| Input offset sigma, untrimmed, typical mismatch, extracted core, slow corner (project row) | at most 3 | 1.0066 | mV | ss_0v9_0c vcm=0.5, sigma of 15 samples | 1.0066 | 1.0066 | met |
+| Input offset sigma, untrimmed, typical mismatch, extracted core, fast corner (project row) | at most 3 | 0.92472 | mV | ff_1v1_70c vcm=0.5, sigma of 15 samples | 0.92472 | 0.92472 | met |
+| Worst DNL magnitude from the measured group weights, no mismatch (project row) | at most 0.5 | 0.12222 | LSB | ff_1v1_70c | 0.10146 | 0.12222 | met |
+| Worst INL magnitude from the measured group weights, no mismatch (project row) | at most 0.5 | 0.090138 | LSB | ff_1v1_70c | 0.075194 | 0.090138 | met |
+| Missing codes from the measured group weights, no mismatch (project row) | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
+| Worst DNL magnitude from the measured group weights, typical mismatch, every sample (project row) | at most 0.5 | 0.19549 | LSB | tt_1v0_27c sample 3 | 0.056824 | 0.19549 | met |
+| Worst INL magnitude from the measured group weights, typical mismatch, every sample (project row) | at most 0.5 | 0.1334 | LSB | tt_1v0_27c sample 28 | 0.064382 | 0.1334 | met |
+| Missing codes from the measured group weights, typical mismatch, every sample (project row) | at most 0 | 0 |  | tt_1v0_27c sample 1 | 0 | 0 | met |
+| DRDY pulses from a conversion cut by enable falling in cycle 8, transistors (project row) | at most 0 | 0 |  | tt_1v0_27c | 0 | 0 | met |
+| Code error of the first conversion after enable returns, transistors (project row) | at most 1 | 0 | LSB | tt_1v0_27c | 0 | 0 | met |
+| Comparator input-referred rms noise, an estimate from .noise on the schematic shifter and latch at the corner's release values (project budget) | at most 500 | 192 | uV | ff_1v1_70c | 147.08 | 192 | met |
 
 ## Logic
 
@@ -123,7 +124,8 @@ its bias diode and the small nmos devices, and at the top the pmos mirror row, c
 (sca m3a m4a sd m4b m3b scb) with dummies, in one well with its tap. Each row carries its source and drain nets on
 Metal3 below it and its gate nets on Metal3 above it, and every net reaches its own Metal2 trunk at the right,
 where the ports leave at the top edge. The rows end beside the trunks, so that the idle detector's nets stay
-short. The block measures 142.9 x 85.4 um (12,204 um2). Magic writes rhigh without nSD and EXTBlock, so
+short. A 5 x 5 um cap_cmim from VDD to IDLE over the trunks lifts the idle detector with the supply ramp, so
+the loop starts on its own with EN high. The block measures 142.9 x 85.4 um (12,204 um2). Magic writes rhigh without nSD and EXTBlock, so
 `layout/rhigh_marks.py` adds both layers to the GDS. `signoff/reference.toml` checks the reference alone: DRC,
 LVS, extraction and the unit current into the dac's diode 2 ms after a 1 ms supply ramp with EN high, at every
 corner.
