@@ -461,7 +461,7 @@ once in each bit cycle, so the constraints leave it untimed.
      - 727
      - nA
 
-The first three rows and the leakage come from the clean-clone CI run of commit 4d6ecb9. The gate-level
+The first three rows and the leakage come from the clean-clone CI run of commit 36b9cb2. The gate-level
 comparison was run by hand twice, with the same result. The logic's leakage
 is not part of the power and standby rows, which count the analog part from
 VDD and VREF. It comes from the kit's thin-oxide standard cells and falls to
