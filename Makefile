@@ -33,14 +33,14 @@ $(COSIM_LIB): $(RTL) $(COSIM_WRAPPER)
 layout: $(CORE_GDS) $(DAC_GDS) $(REFERENCE_GDS)
 
 # Magic goes on past a Tcl error and exits 0, so the GDS it writes last is the proof of a good run
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -f $@ || { tail -40 build/layout/$*.log; exit 1; }
 
 # Magic writes rhigh without nSD and EXTBlock, which the resistor needs
-$(REFERENCE_GDS): layout/reference.tcl layout/rhigh_marks.py
+$(REFERENCE_GDS): layout/reference.tcl layout/primitives.tcl layout/rhigh_marks.py
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/reference.log 2>&1

@@ -1,68 +1,11 @@
-# drawing primitives, in um on a 5 nm grid
-
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    set left [snap [expr {min($x1, $x2)}]]
-    set right [snap [expr {max($x1, $x2)}]]
-    set bottom [snap [expr {min($y1, $y2)}]]
-    set top [snap [expr {max($y1, $y2)}]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc horizontal {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    paint_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vertical {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    paint_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc via {level x y {size 0.2}} {
-    set half [expr {$size / 2.0}]
-    set pad [expr {$half + 0.05}]
-    foreach metal [list metal$level metal[expr {$level + 1}]] {
-        paint_rect $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    paint_rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via_stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        if {$level > $from} {
-            paint_rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-        via $level $x $y
-    }
-}
+source layout/primitives.tcl
 
 # TopMetal1 down to a 2 um Metal4 landing
 proc top_drop {x y} {
     paint_rect metal6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
     paint_rect metal5 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
     paint_rect via5 [expr {$x - 1.1}] [expr {$y - 1.1}] [expr {$x + 1.1}] [expr {$y + 1.1}]
-    via 4 $x $y 1.9
-}
-
-proc diffusion_strip {implant contact x1 y x2} {
-    paint_rect $implant $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    paint_rect $contact [expr {$x1 + 0.18}] [expr {$y - 0.12}] [expr {$x2 - 0.18}] [expr {$y + 0.12}]
-    paint_rect metal1 [expr {$x1 + 0.13}] [expr {$y - 0.17}] [expr {$x2 - 0.13}] [expr {$y + 0.17}]
-}
-
-proc terminal {instance pin} {
-    goto $instance/$pin
-    return [lrange [box values] 0 1]
-}
-
-proc place {cell instance x y} {
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-    identify $instance
+    via 4 $x $y 1.9 1.9
 }
 
 # channel between the nmos row below and the pmos row above, one Metal3 track a net
