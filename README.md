@@ -155,7 +155,7 @@ parallel capacitors.
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block: reference, booster, shifter, comparator, core, dac, and the top level pitch_lift |
-| layout/ | the Magic scripts of the core, the dac and the reference, the rhigh marker step, the rule and balance measurements and the layout plot |
+| layout/ | the Magic scripts of the core, the dac and the reference, the drawing primitives that the dac and the reference share, the rhigh marker step, the rule and balance measurements and the layout plot |
 | rtl/ | sar_ctrl in SystemVerilog |
 | model/ | the real-number model of the analog top level in SystemVerilog |
 | tb/ | the d_cosim wrapper of sar_ctrl, the Icarus tests of sar_ctrl (enable, random start, reset), the self-checking logic bench around the model, the model's conversion and law testbenches, and the RTL side of the gate-level run |
