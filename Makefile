@@ -100,7 +100,7 @@ model: cosim layout
 conversion-shifted: cosim layout
 	signoff sim $(CONFIG) conversion --corner ss_0v9_0c --at shift_lsb=0,0.333,0.5,0.667
 
-# each block's shortest bench at the crossings the sign-off corners leave out, recorded in doc/crossings.rst
+# each block's shortest bench at seven crossings that the sign-off corners leave out, recorded in doc/crossings.rst
 # a missed row is part of the record, so the table is written before the verdict is passed on
 crossings: cosim layout
 	status=0; signoff run benches/crossings.toml --only spec || status=$$?; \

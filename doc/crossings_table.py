@@ -11,8 +11,10 @@ HEADER = """Crossings
 =========
 
 The sign-off corners are tt_1v0_27c, ss_0v9_0c and ff_1v1_70c. The corners below
-cross process, supply, temperature and passives in the ways those three leave
-out, and each block's shortest bench ran once at each of them: ``wakeup`` and
+cross process, supply, temperature and passives in seven of the ways those three
+leave out (slow transistors at 1.1 V, fast transistors at 0.9 V and 0 C, and
+typical transistors away from 1.0 V and 27 C were not run), and each block's
+shortest bench ran once at each of them: ``wakeup`` and
 ``startup`` (reference), ``decision`` (extracted core), ``booster``, ``standby``
 (whole circuit, enable low) and ``dac`` (two conversions, 0.9 V then 0.1 V, with
 sar_ctrl). The sf and fs corners take typical passives, and the last two pair

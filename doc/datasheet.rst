@@ -140,8 +140,10 @@ Operating conditions
 
 The characterised corners are tt at 1.0 V and 27 C (tt_1v0_27c), ss with
 worst-case passives at 0.9 V and 0 C (ss_0v9_0c), and ff with best-case
-passives at 1.1 V and 70 C (ff_1v1_70c). The crossings that these three leave
-out are recorded in the crossings table (Crossings).
+passives at 1.1 V and 70 C (ff_1v1_70c). The crossings table (Crossings)
+records seven of the crossings that these three leave out. Slow transistors at
+1.1 V, fast transistors at 0.9 V and 0 C, and typical transistors away from
+1.0 V and 27 C were not run.
 
 Operation
 ---------
@@ -477,8 +479,8 @@ Not characterised
 - Noise of the converter on transistors. The comparator noise is an estimate
   from .noise on a fixture at the release operating point, because ngspice
   has no periodic noise analysis.
-- Process and passive crossings beyond the three corners, other than those in
-  the crossings table.
+- Crossings of process, supply, temperature and passives beyond the three
+  corners, other than the seven in the crossings table.
 - The spread of the reference's currents under mismatch. Mismatch samples run
   only in the offset and linearity rows, which judge the comparator's offset
   and the dac's weights.
